@@ -1,0 +1,41 @@
+sar_adc nine-level conversion, slow mode
+.param period = 1u
+.param fast_level = 0
+.include adc_fixture.inc
+.include nine_levels.inc
+
+.control
+let period = 1e-6
+run
+echo "# level code" > codes.txt
+* Conversion n ends at the clock edge of (10n + 2.5) periods. The code is read half a period later.
+compose levels values 128 12 244 41 215 70 186 99 157
+let threshold = v(vddd_source)[0] / 2
+let n = 1
+while n le 13
+  let t = (10 * n + 3) * period
+  meas tran eoc_level find v(eoc) at=$&t
+  if n le 4
+    echo "eoc_warmup_$&n = $&eoc_level"
+  else
+    let code = 0
+    let bit = 7
+    while bit ge 0
+      meas tran data_level find v(d$&bit) at=$&t
+      let code = code + (data_level gt threshold) * 2^bit
+      let bit = bit - 1
+    end
+    let level = levels[n - 5]
+    if eoc_level gt threshold
+      echo "$&level $&code" >> codes.txt
+    else
+      echo "$&level no_eoc" >> codes.txt
+    end
+  end
+  let n = n + 1
+end
+let start = 42.5 * period
+meas tran min_a_v min v(xadc.a) from=$&start
+meas tran min_x_v min v(xadc.x) from=$&start
+.endc
+.end

@@ -1,0 +1,55 @@
+sar_adc mid-scale transition, search stopped at each D7 decision
+* RST_N cuts every conversion just after D7 is decided, so a step costs five clocks. The run
+* pauses at each decision, moves VIN by half the last step and resumes. The first cycle only
+* refreshes Cls and is not used.
+.param period = 100n
+.param fast_level = {vddd}
+.include adc_fixture.inc
+
+Vrst rst_source 0 PULSE(0 {vddd} {1.3 * period} {edge} {edge} {4 * period - edge} {5 * period})
+Rrst rst_source rst_n 100
+Vin vin_source 0 DC {vcm}
+Rin vin_source vin 1k
+
+.save v(xadc.comp) v(vcm_source) v(vddd_source)
+
+.control
+let period = 100e-9
+let cycles = 9
+let k = 1
+while k le cycles
+  let t = (5 * k + 0.25) * period
+  stop when time = $&t
+  let k = k + 1
+end
+let t_end = (5 * cycles + 0.3) * period
+tran 0.5n $&t_end
+
+let vcm_level = v(vcm_source)[0]
+let threshold = v(vddd_source)[0] / 2
+let offset = 0
+let step = 16e-3
+let k = 1
+while k le cycles
+  let last = length(v(xadc.comp)) - 1
+  let decision = v(xadc.comp)[last] gt threshold
+  if k gt 1
+    echo "d7_$&k = $&decision"
+    if decision
+      let offset = offset - step
+    else
+      let offset = offset + step
+    end
+    let step = step / 2
+  end
+  let level = vcm_level + offset
+  alter vin dc = $&level
+  if k lt cycles
+    resume
+  end
+  let k = k + 1
+end
+let transition_mv = 1000 * offset
+echo "transition_mv = $&transition_mv"
+.endc
+.end

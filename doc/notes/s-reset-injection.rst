@@ -1,0 +1,6 @@
+S2 reset injected 0.5 fC into Cint
+==================================
+
+The S2 reset opens while U2 still sits on A, so its injected charge goes straight into Cint. The
+first transmission gate (NMOS 3/0.35) left -0.50 fC. A 4/0.5 NMOS balances the PMOS side and
+brings it to +0.008 fC, and the wider device also settles the first reset faster at slow_cold.
