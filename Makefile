@@ -33,8 +33,10 @@ demo: logic
 test:
 	$(PYTHON) -m pytest -q tests
 
+CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: logic test
-	signoff run signoff/sar_adc.toml
+	set -e; for config in $(CONFIGURATIONS); do signoff run $$config; done
 
 clean:
 	rm -rf build

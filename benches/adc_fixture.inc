@@ -5,6 +5,10 @@
 
 .param edge = 1n
 
+* KLU takes a third off the run time of the whole circuit and gives the same waveforms. It
+* breaks .noise, which no whole-circuit testbench uses.
+.option klu
+
 * supplies and references, each through its source impedance
 Vvdda vdda_source 0 {vdd}
 Rvdda vdda_source vdda 1

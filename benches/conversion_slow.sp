@@ -4,6 +4,8 @@ sar_adc nine-level conversion, slow mode
 .include adc_fixture.inc
 .include nine_levels.inc
 
+.tran 10n {113.5 * period}
+
 .control
 let period = 1e-6
 run
@@ -12,10 +14,10 @@ echo "# level code" > codes.txt
 compose levels values 128 12 244 41 215 70 186 99 157
 let threshold = v(vddd_source)[0] / 2
 let n = 1
-while n le 13
+while n le 11
   let t = (10 * n + 3) * period
   meas tran eoc_level find v(eoc) at=$&t
-  if n le 4
+  if n le 2
     echo "eoc_warmup_$&n = $&eoc_level"
   else
     let code = 0
@@ -25,7 +27,7 @@ while n le 13
       let code = code + (data_level gt threshold) * 2^bit
       let bit = bit - 1
     end
-    let level = levels[n - 5]
+    let level = levels[n - 3]
     if eoc_level gt threshold
       echo "$&level $&code" >> codes.txt
     else
@@ -34,7 +36,7 @@ while n le 13
   end
   let n = n + 1
 end
-let start = 42.5 * period
+let start = 22.5 * period
 meas tran min_a_v min v(xadc.a) from=$&start
 meas tran min_x_v min v(xadc.x) from=$&start
 .endc

@@ -13,7 +13,7 @@ Rin vin_source vin 1k
 
 .control
 * fast mode at 10 MHz
-tran 0.5n 3.3u
+tran 2n 3.3u
 meas tran vdda_a avg i(vvdda) from=2.25u to=3.25u
 meas tran vddd_a avg i(vvddd) from=2.25u to=3.25u
 meas tran ibias_a avg i(vibias) from=2.25u to=3.25u
@@ -30,7 +30,7 @@ echo "fast_ua = $&fast_ua"
 alterparam period = 1u
 alterparam fast_level = 0
 reset
-tran 5n 33u
+tran 10n 33u
 meas tran vdda_a avg i(vvdda) from=22.5u to=32.5u
 meas tran vddd_a avg i(vvddd) from=22.5u to=32.5u
 meas tran ibias_a avg i(vibias) from=22.5u to=32.5u

@@ -1,4 +1,4 @@
-* nine test levels, one a conversion after four dropped ones
+* nine test levels, one a conversion after two dropped ones
 
 * test levels, at code centres
 .param lsb = {(vrefp - vrefn) / 256}
@@ -19,17 +19,16 @@ Rrst rst_source rst_n 100
 
 * input through 1 kohm
 * Conversion n samples from (10n - 7.5) to (10n - 6) periods, so each level is set half a
-* conversion earlier. Conversions 1 to 4 are dropped by the logic and run at VCM.
+* conversion earlier. Conversions 1 and 2 are dropped by the logic and run at VCM.
 Vin vin_source 0 PWL(0 {warm}
-+ {35 * period} {warm} {35 * period + edge} {lev128}
-+ {45 * period} {lev128} {45 * period + edge} {lev12}
-+ {55 * period} {lev12} {55 * period + edge} {lev244}
-+ {65 * period} {lev244} {65 * period + edge} {lev41}
-+ {75 * period} {lev41} {75 * period + edge} {lev215}
-+ {85 * period} {lev215} {85 * period + edge} {lev70}
-+ {95 * period} {lev70} {95 * period + edge} {lev186}
-+ {105 * period} {lev186} {105 * period + edge} {lev99}
-+ {115 * period} {lev99} {115 * period + edge} {lev157})
++ {15 * period} {warm} {15 * period + edge} {lev128}
++ {25 * period} {lev128} {25 * period + edge} {lev12}
++ {35 * period} {lev12} {35 * period + edge} {lev244}
++ {45 * period} {lev244} {45 * period + edge} {lev41}
++ {55 * period} {lev41} {55 * period + edge} {lev215}
++ {65 * period} {lev215} {65 * period + edge} {lev70}
++ {75 * period} {lev70} {75 * period + edge} {lev186}
++ {85 * period} {lev186} {85 * period + edge} {lev99}
++ {95 * period} {lev99} {95 * period + edge} {lev157})
 Rin vin_source vin 1k
 
-.tran {period / 200} {133.5 * period}

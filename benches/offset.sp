@@ -1,12 +1,12 @@
 sar_adc mid-scale transition, search stopped at each D7 decision
-* RST_N cuts every conversion just after D7 is decided, so a step costs five clocks. The run
+* RST_N cuts every conversion just after D7 is decided, so a step costs four clocks. The run
 * pauses at each decision, moves VIN by half the last step and resumes. The first cycle only
-* refreshes Cls and is not used.
+* refreshes Cls and is not used. The comparator's output latch holds D7 through the reset.
 .param period = 100n
 .param fast_level = {vddd}
 .include adc_fixture.inc
 
-Vrst rst_source 0 PULSE(0 {vddd} {1.3 * period} {edge} {edge} {4 * period - edge} {5 * period})
+Vrst rst_source 0 PULSE(0 {vddd} {1.3 * period} {edge} {edge} {3.85 * period - edge} {4 * period})
 Rrst rst_source rst_n 100
 Vin vin_source 0 DC {vcm}
 Rin vin_source vin 1k
@@ -15,15 +15,15 @@ Rin vin_source vin 1k
 
 .control
 let period = 100e-9
-let cycles = 9
+let cycles = 8
 let k = 1
 while k le cycles
-  let t = (5 * k + 0.25) * period
+  let t = (4 * k + 1.25) * period
   stop when time = $&t
   let k = k + 1
 end
-let t_end = (5 * cycles + 0.3) * period
-tran 0.5n $&t_end
+let t_end = (4 * cycles + 1.3) * period
+tran 1n $&t_end
 
 let vcm_level = v(vcm_source)[0]
 let threshold = v(vddd_source)[0] / 2

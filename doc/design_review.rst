@@ -132,10 +132,11 @@ Second review
      - A long reset leaves X with no refresh, so OUT drifts to a rail and the first code after
        release is wrong but marked valid.
      - medium
-     - EOC is withheld for the first four conversions after reset, while Cls is refreshed and
-       X recovers.
-     - Every whole-circuit bench starts with X at 0 V and OUT at a rail, and reads the codes
-       after the four dropped conversions.
+     - EOC is withheld for the first two conversions after reset. The first refreshes Cls, and
+       the auto-zero before the second puts X back at its level.
+     - Every whole-circuit bench starts with X at 0 V and OUT at a rail, and its first code is
+       the one right after the two dropped conversions. A run after a long reset at 105 C is
+       not built yet (pending).
    * - 16
      - At ff, 105 C and 1.62 V an off PMOS precharge switch has only 0.22 V of reverse drive,
        so S-node leakage is worst at the low supply.

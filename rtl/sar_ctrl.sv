@@ -20,7 +20,7 @@ module sar_ctrl (
     output logic       eoc
 );
 
-  localparam int WarmUpConversions = 4;
+  localparam int WarmUpConversions = 2;
 
   // reset release
   logic [1:0] reset_sync;
@@ -102,15 +102,15 @@ module sar_ctrl (
 
   assign fast_bias = fast_q;
 
-  // Results are dropped for the first conversions after reset, while Cls is refreshed and X
-  // recovers, and for a conversion that ended with FAST already changed, because the next one
-  // still runs on the old bias.
-  logic [2:0] warm_count;
+  // Results are dropped for the first two conversions after reset: the first refreshes Cls, and
+  // the auto-zero before the second puts X back at its level. A conversion that ends with FAST
+  // already changed is dropped too, because the next one still runs on the old bias.
+  logic [1:0] warm_count;
   logic       result_valid;
   logic [7:0] data_q;
   logic       eoc_q;
 
-  assign result_valid = (warm_count == 3'(WarmUpConversions)) && (fast == fast_q);
+  assign result_valid = (warm_count == 2'(WarmUpConversions)) && (fast == fast_q);
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -120,7 +120,7 @@ module sar_ctrl (
     end else begin
       eoc_q <= 1'b0;
       if (ring[8]) begin
-        if (warm_count != 3'(WarmUpConversions)) warm_count <= warm_count + 3'd1;
+        if (warm_count != 2'(WarmUpConversions)) warm_count <= warm_count + 2'd1;
         if (result_valid) begin
           data_q <= {bits_q, comp};
           eoc_q  <= 1'b1;

@@ -68,8 +68,8 @@ signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending
 | DATA[7:0] | output | | code, 128 for VIN just above VCM |
 | EOC | output | | high for one clock when DATA is new |
 
-EOC stays low for the first four conversions after reset, while Cls is refreshed and X
-recovers. FAST and CLK are changed together between conversions, and the first conversion after
+EOC stays low for the first two conversions after reset: the first refreshes Cls, and the
+auto-zero before the second puts X back at its level. FAST and CLK are changed together between conversions, and the first conversion after
 a change of FAST is dropped, because it still ran on the old bias.
 
 ## Layout of the repository
