@@ -32,7 +32,31 @@ estimated wire loads, no layout yet), simulated in ngspice by `signoff sim` or `
 the configuration signoff/sar_adc.toml. Rows not met yet, and parts not built yet, are listed in
 signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | Result | Corner | Run |
+|---|---|---|---|---|
+| conversion_tt: nine levels, fast mode | 1.5 LSB | 1.13 LSB | tt | conversion_fast |
+| conversion_fast | 1.5 LSB | 0.97 LSB at slow_cold; no code at fast_hot (pending) | slow_cold, fast_hot | conversion_fast |
+| conversion_slow_hot: nine levels, slow mode at 105 C | 1.5 LSB | 1.22 LSB at tt; no codes at ss and ff (pending) | tt, ss and ff at 105 C | conversion_slow |
+| offset: mid-scale transition, 20 mismatch samples | 25 mV at 3 sigma | 12.3 mV (mean 0.5 mV, sigma 3.9 mV) | tt | offset |
+| current_fast | 300 uA | 91.4 uA (VDDA 74.7, VDDD 11.6, IBIAS 5.0) | tt | current |
+| current_slow (stretch 25 uA) | 40 uA | 15.5 uA (VDDA 9.4, VDDD 1.2, IBIAS 5.0) | tt | current |
+| settling: 40 ns after a Vref/4 step | 1 mV | 0.08 mV | slow_cold | settling |
+| phase_margin_fast, integrate | 55 deg | 75.1 deg (worst) | all three | stability |
+| phase_margin_slow, integrate | 55 deg | 73.7 deg (worst) | all three | stability |
+| first_step_down, first_step_up (own rows) | 250 mV +/- 10 mV | -249.5 mV, +250.8 mV | slow_cold | settling |
+| sndr_model, model_agreement, logic rows | | not built yet (pending) | | |
+
+At fast_hot in both modes, and at ss and 105 C in slow mode, sar_ctrl stops raising EOC when it
+runs inside the whole circuit, although it converts on time when simulated alone at the same
+corner. The cause is still open (doc/notes/logic-stall-fast-hot.rst), so those corners have no
+figure yet.
+
+Block figures that no row holds, from the same runs: auto-zero phase margin 58.3 to 69.7 deg
+and flip margin 70.4 to 77.4 deg (stability), OTA crossover 61 to 64 MHz in fast mode, DC gain
+79.9 to 82.4 dB, input-pair tail at 0.49 V at slow_cold (settling). The lowest voltages of A
+and X during the nine tt conversions are 0.18 V and 0.21 V, so no switch on them conducts
+through its junction. The summing testbench gives the residue of each of seven integrations
+with discharged pairs, which the model will take up.
 
 ## Getting started
 
@@ -45,7 +69,7 @@ make check    # pytest, then signoff run on every configuration in signoff/
 ```
 
 `make demo` synthesises sar_ctrl, writes its SPICE netlist under build/ and runs the whole
-circuit on transistors. `make check` is what CI runs (.ci/run installs pytest first).
+circuit on transistors, which takes about 12 minutes. `make check` is what CI runs (.ci/run installs pytest first).
 
 signoff is a tool that this project needs: it runs the testbenches at the corners of the
 specification and holds every figure to its row. Only a run whose last line is SIGNOFF PASS is
@@ -89,4 +113,23 @@ doc/switches.rst. Both run ngspice and are not part of CI.
 
 ## Run time
 
-CPU_TABLE
+The figures below are the elapsed times of single runs on the 8-core machine with eight runs
+sharing it, one ngspice thread each. One whole-circuit conversion after reset (1.35 us of
+simulated time with a 0.5 ns step) was timed first at each corner: 2.4 minutes at tt (from a
+three-conversion run), 2.5 minutes at slow_cold and 2.4 minutes at fast_hot, which set the time
+steps and limits of the nine-level testbenches.
+
+| Bench | Runs in `signoff run` | Time per run |
+|---|---|---|
+| conversion_fast | 3 corners | 11.5 min (tt), 13.0 min (slow_cold), 6.9 min (fast_hot) |
+| conversion_slow | 3 corners at 105 C | 13.8 min (tt), 14.0 min (ss), 9.0 min (ff) |
+| offset | 20 samples at tt | 2.9 to 3.7 min |
+| current | 1 (both modes) | 6.5 min |
+| settling | 1 (slow_cold) | 4.8 min |
+| stability | 3 corners | 0.1 to 0.2 min |
+| summing | not run by `signoff run` (no row) | 1.1 min |
+| planted fault (settling at slow_cold) | 1 | 4.2 min |
+
+The whole `signoff run` of signoff/sar_adc.toml, planted fault included, took WALL_MIN minutes of
+wall time on the 8-core machine. On a machine with two cores the same runs would take about
+four times as long, close to the 120-minute limit of CI.
