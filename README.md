@@ -130,6 +130,6 @@ steps and limits of the nine-level testbenches.
 | summing | not run by `signoff run` (no row) | 1.1 min |
 | planted fault (settling at slow_cold) | 1 | 4.2 min |
 
-The whole `signoff run` of signoff/sar_adc.toml, planted fault included, took WALL_MIN minutes of
-wall time on the 8-core machine. On a machine with two cores the same runs would take about
-four times as long, close to the 120-minute limit of CI.
+The whole `.ci/run` on a clean clone, with the build, pytest and `signoff run` of
+signoff/sar_adc.toml (planted fault included), took 27 minutes of wall time and 147 CPU-minutes on
+the 8-core machine. On a machine with two cores the same runs would take about 75 minutes.
