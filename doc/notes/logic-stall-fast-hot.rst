@@ -9,7 +9,14 @@ worked, but after the first conversion the ring ran a three-clock cycle instead 
 ring flip-flops stopped taking data and the NOR restarted bit 0. With the gear method and a 2 ns
 step the ring ran one clock early and then irregularly. The clock buffer output was clean in every
 case, with one edge each half period. sar_ctrl alone, with the same
-netlist, corner and time step, converts and raises EOC on time. The cause is not found yet: a
-numerical failure of the time step on the regenerative flip-flop nodes and a real interaction with
-the clock buffer or supply in the whole circuit are both still open. Both rows stay on the
-pending list until this is understood.
+netlist, corner and time step, converts and raises EOC on time, also behind the clkbuf_4 and a
+1 ohm supply. In the 0.5 ns trace the second ring flip-flop missed a high input that had been
+stable for 100 ns, which no real flip-flop does.
+
+The same 3.6 us run with the truncation-error tolerance tightened from ngspice's default
+(trtol = 7) to trtol = 1, at the 2 ns step, released the synchroniser on time, ran the ring with
+a ten-clock period and raised EOC after the third conversion. So we take the stall to be a
+numerical failure of the time-step control on the flip-flops' regenerative nodes, not a fault of
+the circuit. That run took 2.6 times as long as the default, so the testbenches do not use it
+yet. Both rows stay on the pending list until every nine-level run has been repeated with the
+tighter tolerance.

@@ -48,8 +48,9 @@ signoff/pending.
 
 At fast_hot in both modes, and at ss and 105 C in slow mode, sar_ctrl stops raising EOC when it
 runs inside the whole circuit, although it converts on time when simulated alone at the same
-corner. The cause is still open (doc/notes/logic-stall-fast-hot.rst), so those corners have no
-figure yet.
+corner. A trace with ngspice's truncation-error tolerance tightened to trtol = 1 runs correctly,
+so this looks like a numerical failure on the flip-flops (doc/notes/logic-stall-fast-hot.rst).
+Those corners have no figure until the nine-level runs are repeated with that setting.
 
 Block figures that no row holds, from the same runs: auto-zero phase margin 58.3 to 69.7 deg
 and flip margin 70.4 to 77.4 deg (stability), OTA crossover 61 to 64 MHz in fast mode, DC gain
