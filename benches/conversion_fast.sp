@@ -2,6 +2,10 @@ sar_adc nine-level conversion, fast mode
 .param period = 100n
 .param fast_level = {vddd}
 .include adc_fixture.inc
+
+* The default truncation-error tolerance lets the flip-flops of sar_ctrl step through their
+* regenerative transitions at fast_hot and miss a clock edge, so it is tightened here.
+.option trtol=1
 .include nine_levels.inc
 
 .tran 2n {113.5 * period}

@@ -4,6 +4,10 @@ sar_adc supply current while converting, fast then slow mode
 .param fast_level = {vddd}
 .include adc_fixture.inc
 
+* The default truncation-error tolerance lets the flip-flops of sar_ctrl step through their
+* regenerative transitions at fast_hot and miss a clock edge, so it is tightened here.
+.option trtol=1
+
 Vrst rst_source 0 PWL(0 0 {1.3 * period} 0 {1.3 * period + edge} {vddd})
 Rrst rst_source rst_n 100
 Vin vin_source 0 DC {vcm + 10.5 * (vrefp - vrefn) / 256}
