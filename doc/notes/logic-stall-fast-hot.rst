@@ -17,6 +17,7 @@ The same 3.6 us run with the truncation-error tolerance tightened from ngspice's
 (trtol = 7) to trtol = 1, at the 2 ns step, released the synchroniser on time, ran the ring with
 a ten-clock period and raised EOC after the third conversion. So we take the stall to be a
 numerical failure of the time-step control on the flip-flops' regenerative nodes, not a fault of
-the circuit. That run took 2.6 times as long as the default, so the testbenches do not use it
-yet. Both rows stay on the pending list until every nine-level run has been repeated with the
-tighter tolerance.
+the circuit. The nine-level and current testbenches now set trtol = 1. Every nine-level run then
+gives its codes at all three corners in both modes, and the tt figure moved from 1.13 to
+0.71 LSB, so the default tolerance had also been corrupting the runs that did finish. Each
+nine-level run now takes about 28 minutes instead of 12.

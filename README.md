@@ -34,29 +34,27 @@ signoff/pending.
 
 | Row | Limit | Result | Corner | Run |
 |---|---|---|---|---|
-| conversion_tt: nine levels, fast mode | 1.5 LSB | 1.13 LSB | tt | conversion_fast |
-| conversion_fast | 1.5 LSB | 0.97 LSB at slow_cold; no code at fast_hot (pending) | slow_cold, fast_hot | conversion_fast |
-| conversion_slow_hot: nine levels, slow mode at 105 C | 1.5 LSB | 1.22 LSB at tt; no codes at ss and ff (pending) | tt, ss and ff at 105 C | conversion_slow |
+| conversion_tt: nine levels, fast mode | 1.5 LSB | 0.71 LSB | tt | conversion_fast |
+| conversion_fast | 1.5 LSB | 0.60 LSB at slow_cold, 0.74 LSB at fast_hot | slow_cold, fast_hot | conversion_fast |
+| conversion_slow_hot: nine levels, slow mode at 105 C | 1.5 LSB | 0.71 LSB (tt), 1.11 LSB (ss, 1.62 V), 0.66 LSB (ff, 1.98 V) | tt, ss and ff at 105 C | conversion_slow |
 | offset: mid-scale transition, 20 mismatch samples | 25 mV at 3 sigma | 12.3 mV (mean 0.5 mV, sigma 3.9 mV) | tt | offset |
-| current_fast | 300 uA | 91.4 uA (VDDA 74.7, VDDD 11.6, IBIAS 5.0) | tt | current |
-| current_slow (stretch 25 uA) | 40 uA | 15.5 uA (VDDA 9.4, VDDD 1.2, IBIAS 5.0) | tt | current |
+| current_fast | 300 uA | 90.5 uA (VDDA 74.7, VDDD 10.8, IBIAS 5.0) | tt | current |
+| current_slow (stretch 25 uA) | 40 uA | 15.4 uA (VDDA 9.4, VDDD 1.1, IBIAS 5.0) | tt | current |
 | settling: 40 ns after a Vref/4 step | 1 mV | 0.08 mV | slow_cold | settling |
 | phase_margin_fast, integrate | 55 deg | 75.1 deg (worst) | all three | stability |
 | phase_margin_slow, integrate | 55 deg | 73.7 deg (worst) | all three | stability |
 | first_step_down, first_step_up (own rows) | 250 mV +/- 10 mV | -249.5 mV, +250.8 mV | slow_cold | settling |
 | sndr_model, model_agreement, logic rows | | not built yet (pending) | | |
 
-At fast_hot in both modes, and at ss and 105 C in slow mode, sar_ctrl stops raising EOC when it
-runs inside the whole circuit, although it converts on time when simulated alone at the same
-corner. A trace with ngspice's truncation-error tolerance tightened to trtol = 1 runs correctly,
-so this looks like a numerical failure on the flip-flops (doc/notes/logic-stall-fast-hot.rst).
-Those corners have no figure until the nine-level runs are repeated with that setting.
+The whole-circuit testbenches run with ngspice's truncation-error tolerance tightened to
+trtol = 1. With the default, the flip-flops of sar_ctrl missed clock edges at fast_hot
+(doc/notes/logic-stall-fast-hot.rst).
 
 Block figures that no row holds, from the same runs: auto-zero phase margin 58.3 to 69.7 deg
 and flip margin 70.4 to 77.4 deg (stability), OTA crossover 61 to 64 MHz in fast mode, DC gain
 79.9 to 82.4 dB, input-pair tail at 0.49 V at slow_cold (settling). The lowest voltages of A
-and X during the nine tt conversions are 0.18 V and 0.21 V, so no switch on them conducts
-through its junction. The summing testbench gives the residue of each of seven integrations
+and X during the nine-level conversions are 0.16 V and 0.19 V (ss, 105 C, slow mode) or
+more, so no switch on them conducts through its junction. The summing testbench gives the residue of each of seven integrations
 with discharged pairs, which the model will take up.
 
 ## Getting started
@@ -94,8 +92,9 @@ signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending
 | EOC | output | | high for one clock when DATA is new |
 
 EOC stays low for the first two conversions after reset: the first refreshes Cls, and the
-auto-zero before the second puts X back at its level. FAST and CLK are changed together between conversions, and the first conversion after
-a change of FAST is dropped, because it still ran on the old bias.
+auto-zero before the second puts X back at its level. FAST and CLK are changed together
+between conversions, and the first conversion after a change of FAST is dropped, because it
+still ran on the old bias.
 
 ## Layout of the repository
 
@@ -122,15 +121,16 @@ steps and limits of the nine-level testbenches.
 
 | Bench | Runs in `signoff run` | Time per run |
 |---|---|---|
-| conversion_fast | 3 corners | 11.5 min (tt), 13.0 min (slow_cold), 6.9 min (fast_hot) |
-| conversion_slow | 3 corners at 105 C | 13.8 min (tt), 14.0 min (ss), 9.0 min (ff) |
-| offset | 20 samples at tt | 2.9 to 3.7 min |
-| current | 1 (both modes) | 6.5 min |
+| conversion_fast | 3 corners | 27.9 min (tt), 27.2 min (slow_cold), 28.8 min (fast_hot) |
+| conversion_slow | 3 corners at 105 C | 30.2 min (tt), 28.2 min (ss), 31.2 min (ff) |
+| offset | 20 samples at tt | 2.3 to 3.7 min |
+| current | 1 (both modes) | 14.0 min |
 | settling | 1 (slow_cold) | 4.8 min |
 | stability | 3 corners | 0.1 to 0.2 min |
 | summing | not run by `signoff run` (no row) | 1.1 min |
 | planted fault (settling at slow_cold) | 1 | 4.2 min |
 
 The whole `.ci/run` on a clean clone, with the build, pytest and `signoff run` of
-signoff/sar_adc.toml (planted fault included), took 27 minutes of wall time and 147 CPU-minutes on
-the 8-core machine. On a machine with two cores the same runs would take about 75 minutes.
+signoff/sar_adc.toml (planted fault included), took 45 minutes of wall time and 250 CPU-minutes on
+the 8-core machine. On a machine with two cores the same runs would take over two hours, past
+the CI limit of 120 minutes, so the run time must come down before CI moves to such a machine.
