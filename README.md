@@ -54,8 +54,8 @@ Block figures that no row holds, from the same runs: auto-zero phase margin 58.3
 and flip margin 70.4 to 77.4 deg (stability), OTA crossover 61 to 64 MHz in fast mode, DC gain
 79.9 to 82.4 dB, input-pair tail at 0.49 V at slow_cold (settling). The lowest voltages of A
 and X during the nine-level conversions are 0.16 V and 0.19 V (ss, 105 C, slow mode) or
-more, so no switch on them conducts through its junction. The summing testbench gives the residue of each of seven integrations
-with discharged pairs, which the model will take up.
+more, so no switch on them conducts through its junction. The summing testbench gives the
+residue of each of seven integrations with discharged pairs, which the model will take up.
 
 ## Getting started
 
