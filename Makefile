@@ -5,9 +5,9 @@ PYTHON ?= python3
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all logic tables switches demo check test signoff clean
+.PHONY: all logic cosim layout tables switches demo crossings mismatch check test signoff clean
 
-all: logic
+all: logic cosim layout
 
 logic: build/sar_ctrl.spice
 
@@ -21,11 +21,42 @@ build/sar_ctrl.json: rtl/sar_ctrl.sv rtl/synth.ys build/lib/sky130_fd_sc_hd__tt_
 build/sar_ctrl.spice: build/sar_ctrl.json sar/spice_netlist.py
 	$(PYTHON) sar/spice_netlist.py build/sar_ctrl.json $(HD_SPICE) $@
 
+cosim: build/sar_ctrl.vvp
+
+# Icarus image of sar_ctrl for d_cosim. A 1 ps precision gave time-reversal errors at clock edges.
+build/sar_ctrl.vvp: rtl/timescale.sv rtl/sar_ctrl.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ rtl/timescale.sv rtl/sar_ctrl.sv
+
+layout: build/gds/dac_core.gds
+
+build/gds/dac_core.gds: layout/dac_core.py spice/dac_core.spice
+	mkdir -p build/gds
+	$(PYTHON) layout/dac_core.py $@
+
 tables:
 	$(PYTHON) sar/gmid.py --out build/tables
 
 switches:
 	$(PYTHON) sar/switches.py
+
+# One-off runs at the crossings of the specification's ranges and under mismatch, recorded in
+# doc/crossings.rst
+ONEOFF := signoff/oneoff/sar_adc_oneoff.toml
+CROSSING_CORNERS := slow_cold,fast_hot_low_supply,fast_devices_slow_passives,slow_devices_fast_passives
+
+crossings: all
+	signoff sim $(ONEOFF) stability --corner $(CROSSING_CORNERS),slow_hot --out build/crossings/stability
+	signoff sim $(ONEOFF) settling --corner $(CROSSING_CORNERS),fast_hot,slow_hot --out build/crossings/settling
+	signoff sim $(ONEOFF) settling_slow --corner slow_hot --out build/crossings/settling_slow
+	signoff sim $(ONEOFF) summing --corner $(CROSSING_CORNERS) --out build/crossings/summing
+	signoff sim $(ONEOFF) halving --corner $(CROSSING_CORNERS) --out build/crossings/halving
+	signoff sim $(ONEOFF) conversion_fast --corner $(CROSSING_CORNERS) --out build/crossings/conversion_fast
+	signoff sim $(ONEOFF) conversion_slow --corner fast_hot_low_supply --out build/crossings/conversion_slow
+	signoff sim $(ONEOFF) top_of_range --corner fast_hot,fast_hot_low_supply --out build/crossings/top_of_range
+
+mismatch: all
+	signoff sim $(ONEOFF) conversion_fast --corner tt --samples 4 --out build/mismatch
 
 demo: logic
 	signoff sim signoff/sar_adc.toml conversion_fast --corner tt
@@ -35,7 +66,7 @@ test:
 
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: logic test
+check: all test
 	set -e; for config in $(CONFIGURATIONS); do signoff run $$config; done
 
 clean:

@@ -1,5 +1,5 @@
-* whole-circuit fixture: sar_adc with its supplies, references, clock and loads
-* The deck sets period and fast_level, and drives rst_n and vin.
+* whole-circuit fixture: supplies, references, clock and loads of the converter xadc
+* The deck sets period and fast_level, places xadc and drives rst_n and vin.
 
 .include ../spice/sar_adc.spice
 
@@ -8,6 +8,11 @@
 * KLU takes a third off the run time of the whole circuit and gives the same waveforms. It
 * breaks .noise, which no whole-circuit testbench uses.
 .option klu
+
+* The integrator holds its charge over seven steps and ngspice's default truncation-error
+* tolerance moved Vo by 4 to 11 mV. ngspice also forces trtol = 1 whenever an XSPICE device is
+* present, so both forms of sar_ctrl run at the same tolerance.
+.option trtol=1
 
 * supplies and references, each through its source impedance
 Vvdda vdda_source 0 {vdd}
@@ -32,12 +37,9 @@ Rclk clk_source clk 100
 Vfast fast_source 0 {fast_level}
 Rfast fast_source fast 100
 
-xadc vdda vddd 0 vin vrefp vrefn vcm vsum ibias clk rst_n fast
-+ d7 d6 d5 d4 d3 d2 d1 d0 eoc sar_adc
-
-* X starts at 0 V, as after a long reset, so OUT starts at a rail and the four dropped
+* X starts at 0 V, as after a long reset, so OUT starts at a rail and the two dropped
 * conversions must recover it
-.ic v(xadc.x)=0
+.ic v(xadc.xcore.x)=0
 
 * output loads
 cload7 d7 0 5f
@@ -51,4 +53,4 @@ cload0 d0 0 5f
 cload_eoc eoc 0 5f
 
 .save v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(eoc) v(vddd_source)
-.save v(xadc.a) v(xadc.x) v(xadc.out) v(vin)
+.save v(xadc.xcore.a) v(xadc.xcore.x) v(xadc.xcore.out) v(vin)

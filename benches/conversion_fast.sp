@@ -1,47 +1,9 @@
 sar_adc nine-level conversion, fast mode
 .param period = 100n
 .param fast_level = {vddd}
+.param time_step = 2n
 .include adc_fixture.inc
-
-* The default truncation-error tolerance lets the flip-flops of sar_ctrl step through their
-* regenerative transitions at fast_hot and miss a clock edge, so it is tightened here.
-.option trtol=1
+.include sar_ctrl_cosim.inc
 .include nine_levels.inc
-
-.tran 2n {113.5 * period}
-
-.control
-let period = 100e-9
-run
-echo "# level code" > codes.txt
-* Conversion n ends at the clock edge of (10n + 2.5) periods. The code is read half a period later.
-compose levels values 128 12 244 41 215 70 186 99 157
-let threshold = v(vddd_source)[0] / 2
-let n = 1
-while n le 11
-  let t = (10 * n + 3) * period
-  meas tran eoc_level find v(eoc) at=$&t
-  if n le 2
-    echo "eoc_warmup_$&n = $&eoc_level"
-  else
-    let code = 0
-    let bit = 7
-    while bit ge 0
-      meas tran data_level find v(d$&bit) at=$&t
-      let code = code + (data_level gt threshold) * 2^bit
-      let bit = bit - 1
-    end
-    let level = levels[n - 3]
-    if eoc_level gt threshold
-      echo "$&level $&code" >> codes.txt
-    else
-      echo "$&level no_eoc" >> codes.txt
-    end
-  end
-  let n = n + 1
-end
-let start = 22.5 * period
-meas tran min_a_v min v(xadc.a) from=$&start
-meas tran min_x_v min v(xadc.x) from=$&start
-.endc
+.include nine_level_control.inc
 .end

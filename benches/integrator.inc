@@ -1,7 +1,11 @@
 * integrator fixture: dac_core, OTA and comparator driven by phase_gen, with the top level's loads
-* The deck drives the phase_gen requests and the references.
+* The deck drives the phase_gen requests and the references, and sets fast_level.
 
 .include ../spice/sar_adc.spice
+
+* The integrator holds its charge for seven steps, and ngspice's default truncation-error
+* tolerance moved the whole circuit's Vo by 4 to 11 mV, so every charge bench runs at 1.
+.option trtol=1
 
 .subckt integrator CLK TRACK INTEGRATE_EN COMPARE_EN DECISION VIN VREFP VREFN VCM VSUM IBIAS
 + FAST VDDA VDDD VSS
@@ -30,7 +34,7 @@ Vvcm vcm_source 0 {vcm}
 Rvcm vcm_source vcm 20
 Vvsum vsum_source 0 {vsum}
 Rvsum vsum_source vsum 20
-Vfast fast_source 0 {vddd}
+Vfast fast_source 0 {fast_level}
 Rfast fast_source fast 100
 
 * ring requests as sar_ctrl makes them, 0.4 ns after the clock edges

@@ -14,7 +14,8 @@
 .param lev157 = {vcm + (157 - 127.5) * lsb}
 
 * reset, released between two clock edges
-Vrst rst_source 0 PWL(0 0 {1.3 * period} 0 {1.3 * period + edge} {vddd})
+* RST_N starts high for a nanosecond, because the RTL's asynchronous reset acts on its falling edge.
+Vrst rst_source 0 PWL(0 {vddd} 1n {vddd} {1n + edge} 0 {1.3 * period} 0 {1.3 * period + edge} {vddd})
 Rrst rst_source rst_n 100
 
 * input through 1 kohm

@@ -1,6 +1,7 @@
 sar_adc summing-node residue, seven integrations with discharged pairs
-* With every S plate at VCM the units carry no charge, so any move of Vo is residue.
+* With both references at VCM the units carry almost no charge, so the move of Vo is residue.
 .param period = 100n
+.param fast_level = {vddd}
 .param dac_refp = {vcm}
 .param dac_refn = {vcm}
 .include integrator.inc
@@ -17,28 +18,62 @@ Rdecision decision_source decision 100
 xcore clk track integrate_en compare_en decision vin vrefp vrefn vcm vsum ibias fast vdda vddd 0
 + integrator
 
-.save v(xcore.out) v(xcore.a) v(vddd_source)
+* The single-device precharge switches cannot pass VCM, so the S plates keep a few millivolts
+* of injected charge. The charge that the selected unit carries into each integration is read
+* from its S plate and taken off the step, so only the residue of the summing node remains.
+.save v(xcore.out) v(xcore.a) v(xcore.s2) v(xcore.s4) v(xcore.xphases.integrate) v(vcm)
++ v(vddd_source)
 .tran 0.2n {20.5 * period}
 
 .control
+echo "trtol = $trtol"
 let period = 100e-9
 run
-* Vo is read at the end of each compare half of the second conversion, clocks 1 to 8.
-let k = 1
-let total = 0
-while k le 8
-  let t = (12.5 + k) * period - 2e-9
-  meas tran vo find v(xcore.out) at=$&t
-  if k gt 1
-    let residue = 1000 * (vo - vo_before)
-    let step = k - 1
-    echo "residue_mv_$&step = $&residue"
-    let total = total + residue
+* Integration j of the second conversion runs in clock j + 1, with U4 for odd j and U2 for even
+* j. Vo is read at the end of the compare half before it and at the end of the next one.
+* The S plate is read 0.2 ns before the integrate phase rises, after the share gates have opened
+* and before the U plate leaves VSUM. The share gates open at the rising edge and leave some of
+* their channel charge on S, so the level at the end of the compare half is not what the unit
+* carries.
+let half_level = v(vddd_source)[0] / 2
+let j = 1
+let total_u4 = 0
+let total_u2 = 0
+while j le 7
+  let t_before = (12.5 + j) * period - 2e-9
+  let t_after = t_before + period
+  meas tran vo_before find v(xcore.out) at=$&t_before
+  meas tran vo_after find v(xcore.out) at=$&t_after
+  meas tran t_integrate when v(xcore.xphases.integrate)=$&half_level rise=1 td=$&t_before
+  let t_read = t_integrate - 0.2e-9
+  if j % 2
+    meas tran s_level find v(xcore.s4) at=$&t_read
+  else
+    meas tran s_level find v(xcore.s2) at=$&t_read
   end
-  let vo_before = vo
-  let k = k + 1
+  meas tran vcm_level find v(vcm) at=$&t_read
+  let carried = (s_level - vcm_level) / 2
+  let residue = 1000 * (vo_after - vo_before - carried)
+  let carried_mv = 1000 * carried
+  echo "carried_mv_$&j = $&carried_mv"
+  echo "residue_mv_$&j = $&residue"
+  if j % 2
+    let total_u4 = total_u4 + residue
+  else
+    let total_u2 = total_u2 + residue
+  end
+  let j = j + 1
 end
-let residue_mv = total / 7
+* U4 takes integrations 1, 3, 5 and 7, U2 takes 2, 4 and 6
+let residue_u4_mv = total_u4 / 4
+let residue_u2_mv = total_u2 / 3
+echo "residue_u4_mv = $&residue_u4_mv"
+echo "residue_u2_mv = $&residue_u2_mv"
+if abs(residue_u4_mv) gt abs(residue_u2_mv)
+  let residue_mv = residue_u4_mv
+else
+  let residue_mv = residue_u2_mv
+end
 echo "residue_mv = $&residue_mv"
 .endc
 .end

@@ -8,9 +8,13 @@ Xunit2 S2 U2 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 Xunit3 S3 VSUM sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 Xunit4 S4 U4 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-* edge units of the array
+* edge units, so every unit of the array has a drawn neighbour on each side
 Xspare1 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 Xspare2 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+Xspare3 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+Xspare4 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+Xspare5 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+Xspare6 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * integrating capacitor, two unit halves
 Xint1 A F sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
@@ -46,12 +50,14 @@ Xcharge4d S4 SMP_B S4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.12
 * on-resistance at slow_cold for leakage while S1 still holds VREFP and S2 sits at VCM.
 * That state lasts one half clock, and the PMOS leaks about 45 pA in it (switch table,
 * ff, 1.62 V, 105 C).
+* Half-size dummies left both plates 2 to 2.9 mV low each time the gate opened. Dummies of
+* 0.61 and 0.96 um hold that within 0.8 mV from 0.9 to 1.4 V at tt, fast_hot and slow_cold.
 Xshare12n S1 SH S2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xshare12p S1 SH_B S2 VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xshare1dn S1 SH_B S1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xshare1dp S1 SH S1 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xshare2dn S2 SH_B S2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xshare2dp S2 SH S2 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xshare1dn S1 SH_B S1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.61 l=0.35 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+Xshare1dp S1 SH S1 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
+Xshare2dn S2 SH_B S2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.61 l=0.35 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+Xshare2dp S2 SH S2 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
 
 * share S3 with S4
 * Below 0.9 V the PMOS sees at least 0.7 V of reverse drive, so short L costs no leakage.
@@ -101,14 +107,17 @@ Xselect2a U2 UA2 A VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 Xselect2ad A UA2_B A VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xselect2ud U2 UA2_B U2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xselect2v U2 UV2 VSUM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xselect2vd U2 UV2_B U2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The UV dummy is a little over half size. Its surplus charge goes onto the U plate as it
+* leaves VSUM and cancels the 0.6 to 1.5 mV that the X switch leaves on A, which each
+* integration would otherwise add to Cint through the unit.
+Xselect2vd U2 UV2_B U2 VSS sky130_fd_pr__nfet_01v8 w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
 
 * U4 select
 Xselect4a U4 UA4 A VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xselect4ad A UA4_B A VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xselect4ud U4 UA4_B U4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xselect4v U4 UV4 VSUM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xselect4vd U4 UV4_B U4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xselect4vd U4 UV4_B U4 VSS sky130_fd_pr__nfet_01v8 w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
 
 * input gate
 * 4 um keeps the sampling time constant with the 1 kohm source near 2 ns.

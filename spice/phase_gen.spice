@@ -19,17 +19,18 @@ xclk_delay4 clk_d3 VSS VSS VDDD VDDD clk_d sky130_fd_sc_hd__dlygate4sd3_1
 xint_gate INTEGRATE_EN clk_d VSS VSS VDDD VDDD integrate sky130_fd_sc_hd__and2_1
 
 * U selects
-* The request is held until RS has opened, so the unit leaves A only after S is off VCM.
-xhold_gate integrate RS_D VSS VSS VDDD VDDD hold sky130_fd_sc_hd__or2_1
-xreq2_gate DECISION hold VSS VSS VDDD VDDD request2 sky130_fd_sc_hd__and2b_1
-xreq4_gate hold DECISION VSS VSS VDDD VDDD request4 sky130_fd_sc_hd__and2_1
+xreq2_gate DECISION integrate VSS VSS VDDD VDDD request2 sky130_fd_sc_hd__and2b_1
+xreq4_gate integrate DECISION VSS VSS VDDD VDDD request4 sky130_fd_sc_hd__and2_1
 xua2_gate UV2_D request2 VSS VSS VDDD VDDD ua2_i sky130_fd_sc_hd__and2b_1
 xuv2_gate request2 UA2_D VSS VSS VDDD VDDD uv2_i sky130_fd_sc_hd__nor2_1
 xua4_gate UV4_D request4 VSS VSS VDDD VDDD ua4_i sky130_fd_sc_hd__and2b_1
 xuv4_gate request4 UA4_D VSS VSS VDDD VDDD uv4_i sky130_fd_sc_hd__nor2_1
 
-* S2 and S4 to VCM once a U plate is at A
-xrs_gate UA2_D UA4_D integrate VSS VSS VDDD VDDD rs_i sky130_fd_sc_hd__o21a_1
+* S2 and S4 to VCM while a U plate is at A
+* RS follows the delayed U selects, so it closes after the U plate reaches A and opens only
+* after the plate has left A. Opened the other way round, the reset gates' channel charge went
+* through the unit into Cint (0.4 to 1.7 mV per integration, more on U2 than on U4).
+xrs_gate UA2_D UA4_D VSS VSS VDDD VDDD rs_i sky130_fd_sc_hd__or2_1
 
 * share half
 xsh_gate CLK COMPARE_EN UV2_D UV4_D VSS VSS VDDD VDDD sh_i sky130_fd_sc_hd__and4b_1
@@ -83,6 +84,4 @@ xua4_delay1 UA4 VSS VSS VDDD VDDD ua4_d1 sky130_fd_sc_hd__dlygate4sd3_1
 xua4_delay2 ua4_d1 VSS VSS VDDD VDDD UA4_D sky130_fd_sc_hd__dlygate4sd3_1
 xuv4_delay1 UV4 VSS VSS VDDD VDDD uv4_d1 sky130_fd_sc_hd__dlygate4sd3_1
 xuv4_delay2 uv4_d1 VSS VSS VDDD VDDD UV4_D sky130_fd_sc_hd__dlygate4sd3_1
-xrs_delay1 RS VSS VSS VDDD VDDD rs_d1 sky130_fd_sc_hd__dlygate4sd3_1
-xrs_delay2 rs_d1 VSS VSS VDDD VDDD RS_D sky130_fd_sc_hd__dlygate4sd3_1
 .ends phase_gen

@@ -1,0 +1,5 @@
+.subckt dac_core S1 S2 S3 S4 VSS
+Cw0 S1 VSS 1f
+Cw1 S2 VSS 1f
+Cw2 S3 VSS 1f
+.ends dac_core
