@@ -51,14 +51,14 @@ crossings: all
 	signoff sim $(ONEOFF) settling_slow --corner slow_hot --out build/crossings/settling_slow
 	signoff sim $(ONEOFF) summing --corner $(CROSSING_CORNERS) --out build/crossings/summing
 	signoff sim $(ONEOFF) halving --corner $(CROSSING_CORNERS) --out build/crossings/halving
-	signoff sim $(ONEOFF) conversion_fast --corner $(CROSSING_CORNERS) --out build/crossings/conversion_fast
+	signoff sim $(ONEOFF) conversion_fast --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/conversion_fast
 	signoff sim $(ONEOFF) conversion_slow --corner fast_hot_low_supply --out build/crossings/conversion_slow
 	signoff sim $(ONEOFF) top_of_range --corner fast_hot,fast_hot_low_supply --out build/crossings/top_of_range
 
 mismatch: all
 	signoff sim $(ONEOFF) conversion_fast --corner tt --samples 4 --out build/mismatch
 
-demo: logic
+demo: logic cosim
 	signoff sim signoff/sar_adc.toml conversion_fast --corner tt
 
 test:

@@ -18,7 +18,9 @@ xota inp x out IBIAS FAST VDDA VSS ota
 xcomp out VCM cmp comp VDDA VSS comparator
 * the flip-flop that takes the decision
 xcapture comp CLK VSS VSS VDDD VDDD decision_q sky130_fd_sc_hd__dfxtp_1
-xloads s1 s2 s3 s4 u2 u4 a f x t b out inp cmp comp VIN VSS core_loads
+xloads out inp cmp comp VIN VSS core_loads
+xphase_loads CLK TRACK INTEGRATE_EN COMPARE_EN DECISION smp smp_b az az_b rf rf_b flp flp_b
++ ua2 ua2_b uv2 uv2_b ua4 ua4_b uv4 uv4_b rs rs_b sh sh_b VSS phase_loads
 .ends integrator
 
 * supplies and references through their source impedances

@@ -20,9 +20,12 @@ xcore clk track integrate_en compare_en decision vin vrefp vrefn vcm vsum ibias 
 
 * The single-device precharge switches cannot pass VCM, so the S plates keep a few millivolts
 * of injected charge. The charge that the selected unit carries into each integration is read
-* from its S plate and taken off the step, so only the residue of the summing node remains.
-.save v(xcore.out) v(xcore.a) v(xcore.s2) v(xcore.s4) v(xcore.xphases.integrate) v(vcm)
-+ v(vddd_source)
+* across the unit and taken off the step, so only the residue of the summing node remains.
+.save v(xcore.out) v(xcore.a) v(xcore.s2) v(xcore.s4) v(xcore.u2) v(xcore.u4) v(xcore.uv2)
++ v(xcore.uv4) v(vcm) v(vsum) v(vddd_source)
+* Convergence, not the time step, limits this figure. At the default reltol it moved by 0.15 mV
+* between 0.2 and 0.05 ns steps, and at 1e-4 by 0.002 mV between 0.2 and 0.1 ns.
+.option reltol=1e-4
 .tran 0.2n {20.5 * period}
 
 .control
@@ -31,11 +34,11 @@ let period = 100e-9
 run
 * Integration j of the second conversion runs in clock j + 1, with U4 for odd j and U2 for even
 * j. Vo is read at the end of the compare half before it and at the end of the next one.
-* The S plate is read 0.2 ns before the integrate phase rises, after the share gates have opened
-* and before the U plate leaves VSUM. The share gates open at the rising edge and leave some of
-* their channel charge on S, so the level at the end of the compare half is not what the unit
-* carries.
-let half_level = v(vddd_source)[0] / 2
+* The unit's charge is read as UV starts to fall, from the voltage across the unit. The share
+* gates open at the rising edge and leave some of their channel charge on S, and with loaded
+* phase lines S and U are still settling from that until just before UV falls, so neither the
+* end of the compare half nor a fixed delay after the edge gives what the unit carries.
+let leave_level = 0.99 * v(vddd_source)[0]
 let j = 1
 let total_u4 = 0
 let total_u2 = 0
@@ -44,15 +47,18 @@ while j le 7
   let t_after = t_before + period
   meas tran vo_before find v(xcore.out) at=$&t_before
   meas tran vo_after find v(xcore.out) at=$&t_after
-  meas tran t_integrate when v(xcore.xphases.integrate)=$&half_level rise=1 td=$&t_before
-  let t_read = t_integrate - 0.2e-9
   if j % 2
-    meas tran s_level find v(xcore.s4) at=$&t_read
+    meas tran t_leave when v(xcore.uv4)=$&leave_level fall=1 td=$&t_before
+    meas tran s_level find v(xcore.s4) at=$&t_leave
+    meas tran u_level find v(xcore.u4) at=$&t_leave
   else
-    meas tran s_level find v(xcore.s2) at=$&t_read
+    meas tran t_leave when v(xcore.uv2)=$&leave_level fall=1 td=$&t_before
+    meas tran s_level find v(xcore.s2) at=$&t_leave
+    meas tran u_level find v(xcore.u2) at=$&t_leave
   end
-  meas tran vcm_level find v(vcm) at=$&t_read
-  let carried = (s_level - vcm_level) / 2
+  meas tran vcm_level find v(vcm) at=$&t_leave
+  meas tran vsum_level find v(vsum) at=$&t_leave
+  let carried = (s_level - u_level - vcm_level + vsum_level) / 2
   let residue = 1000 * (vo_after - vo_before - carried)
   let carried_mv = 1000 * carried
   echo "carried_mv_$&j = $&carried_mv"

@@ -55,8 +55,10 @@ First review
        moved the last thresholds by 1.2 to 1.5 LSB.
      - medium
      - Caz of 400 fF, half-size dummies in antiphase on A and on the U plates, and a budget of
-       0.2 mV for the residue. X has no dummy, because a dummy on X made the tt residue worse.
-     - summing prints residue_mv for each of seven integrations.
+       0.2 mV for the residue. X has no dummy. With the first phase order a dummy
+       on X made the tt residue worse, and the UV dummies on U2 and U4 now carry a little
+       more than half size to cancel the charge that the X switch stores on Caz.
+     - Own row summing_residue (see case C below).
    * - 6
      - Noise frozen on Caz and A at the end of sampling reaches the last decision with a gain of
        about five, which cost 3 dB of SNDR.
@@ -144,3 +146,75 @@ Second review
      - The switch table gives off-leakage at ff, 105 C at both 1.62 and 1.98 V.
      - doc/switches.rst. The slow-mode conversion at ff, 1.62 V, 105 C is not run yet
        (pending).
+
+Review of the first whole circuit
+---------------------------------
+
+The first converter on transistors was read block by block and its CI run repeated. These rows
+continue the numbering of the plan's review with letters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A
+     - CI cost. The clean-clone run took 45 minutes of wall time and about 250 CPU-minutes on
+       8 cores, with each nine-level run near 28 minutes, so a 2-core machine would miss the
+       120-minute CI limit.
+     - high
+     - sar_ctrl runs as its RTL in Icarus through d_cosim in the nine-level, offset and
+       overrange testbenches, with kit cells loading its inputs and buffering its outputs. The
+       current testbench keeps the synthesised transistor netlist and has its own rows on its
+       codes.
+     - The README's run-time table, from one clean-clone run. conversion_fast at tt gave the
+       same nine codes in both forms.
+   * - B
+     - Loose tolerance. At ngspice's default trtol the whole circuit's Vo moved 4.4 mV at tt
+       and 11 mV at fast_hot, and the offset, settling and summing testbenches ran at the
+       default.
+     - high
+     - trtol = 1 is set once in benches/adc_fixture.inc and once in benches/integrator.inc,
+       and in the halving testbench of the drawn core.
+     - Every such testbench prints the tolerance it ran with (trtol = 1 in each log).
+   * - C
+     - The summing testbench had no row, so no CI run measured the residue of the summing node.
+     - medium
+     - Own row summing_residue at every corner, 0.2 mV per integration. The testbench now takes
+       the charge that the selected unit carried off each step, because the single-device
+       precharge switches cannot pass VCM and left a few millivolts on the S plates.
+     - summing_residue.
+   * - D
+     - The kit's cell netlists have no junction areas, and the phase lines and logic ports had
+       no wire loads.
+     - medium
+     - Estimated loads on every phase line and logic port (phase_loads and logic_loads in
+       spice/sar_adc.spice), and a note on what the cell netlists leave out
+       (doc/notes/kit-cell-netlists.rst).
+     - Every sar_adc testbench.
+   * - E
+     - The CPU table was short by about 40 CPU-minutes, and an eight-step offset search cost
+       2.3 minutes a sample.
+     - medium
+     - Offset search in six steps, which still resolves 0.5 mV against 25 mV, and a run-time
+       table rebuilt from measured runs.
+     - offset, and the README's run-time table.
+   * - F
+     - With S1 beside S2 and S3 only corner to corner with S4, a 0.2 to 0.3 % coupling from S2
+       to S1 would shrink every positive step by 0.13 to 0.20 LSB.
+     - medium
+     - Grounded met3 and met4 shields between the units, and S lanes of equal length with
+       grounded flanks.
+     - The s_nodes testbench of signoff/dac_core.toml prints each S capacitance and every
+       S-to-S coupling, with the rows halving and s_node_spread on the extracted core.
+   * - G
+     - VIN beyond the span was only checked on the model. At 1.98 V the flip drives A towards
+       -0.46 V and forward-biases the NMOS junctions on A and X at 105 C.
+     - low
+     - The overrange testbench converts VIN at VDDA and at 0 V on transistors, then an in-range
+       level that was converted before.
+     - Own rows overrange_high, overrange_low and overrange_recovery at fast_hot.

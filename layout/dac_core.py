@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Layout of dac_core: the MIM array with its shields, and the switches in rows below it."""
+"""Layout of dac_core: the MIM array with its shields, the S, flip and T switches in rows below
+it, and the switches on A, X, B and the U plates in one row above it."""
 
 import re
 import sys
@@ -22,6 +23,7 @@ PITCH = 11.4        # array pitch, so 4.48 um between plates
 SHIELD = 0.85       # half width of the met3 shield in a lane
 TRACK = 0.4         # met2 track width
 TRACK_PITCH = 0.8
+SPARSE_PITCH = 1.2  # buses and risers of the plate nets, for less wire capacitance
 STUB = 0.32         # met1 stub width
 DEVICE_GAP = 0.6
 
@@ -385,10 +387,13 @@ MAIN_N_EAST = [("Xzeroton", "T"), ("Xzerotdn", "T"), ("Xrefreshtn", "T"), ("Xref
 
 # The switches on A, X, B and the U plates sit in one NMOS row above the array, next to Caz and
 # Cls. Their A, X, B and U ends drop to short guarded buses below the row and never meet a phase.
-NORTH = [("Xselect4v", "VSUM"), ("Xselect4vd", "U4"), ("Xselect4ud", "U4"), ("Xselect4a", "U4"),
-         ("Xselect4ad", "A"), ("Xzeroad", "A"), ("Xzeroa", "A"), ("Xzerox", "X"),
-         ("Xrefreshb", "B"), ("Xrefreshbd", "B"), ("Xselect2ad", "A"), ("Xselect2a", "A"),
-         ("Xselect2ud", "U2"), ("Xselect2vd", "U2"), ("Xselect2v", "U2")]
+# The U4 group starts at the west end and the U2 group ends at the east end, each beside the
+# riser of its U plate.
+NORTH_WEST = [("Xselect4v", "VSUM"), ("Xselect4vd", "U4"), ("Xselect4ud", "U4"),
+              ("Xselect4a", "U4"), ("Xselect4ad", "A"), ("Xzeroad", "A"), ("Xzeroa", "A"),
+              ("Xzerox", "X"), ("Xrefreshb", "B"), ("Xrefreshbd", "B")]
+NORTH_EAST = [("Xselect2v", "U2"), ("Xselect2vd", "U2"), ("Xselect2ud", "U2"), ("Xselect2a", "A"),
+              ("Xselect2ad", "A")]
 NORTH_DOWN = ("A", "X", "B", "U2", "U4")
 # buses from the array upwards. X is the lowest, so its Caz risers cross no other bus and only
 # the one X drop crosses the others.
@@ -405,18 +410,19 @@ LOW_P_LEFT = [("Xshare4dp", "S4"), ("Xreset4dp", "S4"), ("Xreset4p", "VCM")]
 LOW_P_RIGHT = [("Xshare3dp", "S3"), ("Xmatch3dp", "S3"), ("Xmatch3p", "S3")]
 
 # MIM array, rows from the top and columns from the left. Caz takes the top row and Cls the
-# east column, so X, A and B reach the switch row above the array directly.
+# east column, so X, A and B reach the switch row above the array directly, and the two
+# transfer units sit in the upper row, so their U plates rise the least.
 ARRAY = [
     ["Xstore1", "Xstore2", "Xstore3", "Xstore4", "Xshift1"],
-    ["Xspare1", "Xunit1", "Xint1", "Xunit3", "Xshift2"],
-    ["Xspare2", "Xunit4", "Xint2", "Xunit2", "Xshift3"],
+    ["Xspare1", "Xunit4", "Xint1", "Xunit2", "Xshift2"],
+    ["Xspare2", "Xunit1", "Xint2", "Xunit3", "Xshift3"],
     ["Xspare3", "Xspare4", "Xspare5", "Xspare6", "Xshift4"],
 ]
 # side of each bottom plate that carries its via2 (n, s, w, e)
 BOTTOM_SIDE = [
     ["n", "n", "n", "n", "e"],
     ["s", "n", "s", "n", "e"],
-    ["n", "w", "n", "n", "e"],
+    ["n", "w", "n", "s", "e"],
     ["s", "s", "s", "s", "e"],
 ]
 # S lanes (west to east): S4, S1, S2, S3
@@ -519,7 +525,6 @@ def main(out):
     lanes_y = [bottom_lane + k * PITCH for k in range(5)]
     half = CAP / 2
     array_west, array_east = lanes_x[0] - SHIELD, lanes_x[-1] + SHIELD
-    south_gap = lanes_y[0] - SHIELD - 0.8
 
     # met3 shield grid
     for x in lanes_x:
@@ -570,9 +575,9 @@ def main(out):
     # that the switch row shares with the channel below
     west_up = ["U4", "VSS", "VSUM", "VSS", "AZ", "AZ_B", "RF", "RF_B", "VSS"]
     east_up = ["U2", "VSS", "VSUM"]
-    risers = {"w": [(net, array_west - 1.2 - (len(west_nets) + i) * TRACK_PITCH)
+    risers = {"w": [(net, array_west - 1.2 - len(west_nets) * TRACK_PITCH - i * SPARSE_PITCH)
                     for i, net in enumerate(west_up)],
-              "e": [(net, array_east + 1.2 + (len(east_nets) + i) * TRACK_PITCH)
+              "e": [(net, array_east + 1.2 + len(east_nets) * TRACK_PITCH + i * SPARSE_PITCH)
                     for i, net in enumerate(east_up)]}
     riser_x = {(side, net): x for side in risers for net, x in risers[side] if net != "VSS"}
     riser_low = {}
@@ -611,24 +616,35 @@ def main(out):
             return x, y + sign * (half + 0.42)
         return x + sign * (half + 0.42), y
 
-    # switch row above the array: guarded buses, the NMOS row, its channel and the ptap strip
-    bus_y = {net: lanes_y[-1] + SHIELD + 1.2 + i * TRACK_PITCH
+    # switch row above the array: guarded buses, the ptap strip, the NMOS row and its channel
+    bus_y = {net: lanes_y[-1] + SHIELD + 1.2 + i * SPARSE_PITCH
              for i, net in enumerate(NORTH_BUSES)}
     buses = Tracks(bus_y)
-    north_base = bus_y[NORTH_BUSES[-1]] + 0.2 + 0.6 + widest([(n, 0) for n, _ in NORTH])
+    # The ptap strip lies between the buses and the row, within reach of every device, and
+    # carries no met1 except at its west end, so the drops pass over it.
+    north_tap = bus_y[NORTH_BUSES[-1]] + 0.5
+    north_base = north_tap + 0.45 + 0.7 + widest(NORTH_WEST, NORTH_EAST)
     north = Row(north_base, +1, "n", down=NORTH_DOWN)
-    north_width = sum(device_length(name) + DEVICE_GAP for name, _ in NORTH) - DEVICE_GAP
-    north.run(NORTH, -north_width / 2 + columns[0] / 2, +1)
+    north.run(NORTH_WEST, riser_x[("w", "U4")] + 1.0, +1)
+    north.run(NORTH_EAST, riser_x[("e", "U2")] - 1.0, -1)
     phases = sorted({net for _, _, net in north.stubs} - {"VSUM"})
     # a guard under the phases keeps the lowest phase track off the A and U contacts
     channel_nets = ["VSS_guard"] + phases + ["VSUM", "VSS"]
     first = north_base + 0.35 + 0.185 + 0.3
     north_channel = Tracks({net: first + i * TRACK_PITCH for i, net in enumerate(channel_nets)})
-    north_tap = north_channel.y["VSS"] + 0.2 + 0.6
     x0, y0, x1, y1 = north.extent()
-    implants_and_taps(north, x0 - 1.0, x1 + 1.0, north_tap)
-    north_channel.stub(x0 - 0.4, north_tap + 0.2, "VSS_guard")
-    north_channel.stub(x0 - 0.4, north_tap + 0.2, "VSS")
+    box(NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    west, east = x0 - 1.0, x1 + 1.0
+    box(TAP, west, north_tap, east, north_tap + 0.45)
+    box(PSDM, west - 0.125, north_tap - 0.125, east + 0.125, north_tap + 0.575)
+    for index in range(int((east - west - 0.4) / 0.5) + 1):
+        square(LICON, west + 0.2 + index * 0.5, north_tap + 0.225, 0.085)
+    box(LI, west + 0.03, north_tap + 0.06, east - 0.03, north_tap + 0.39)
+    square(MCON, x0 - 0.4, north_tap + 0.225, 0.085)
+    box(MET1, x0 - 0.56, north_tap + 0.05, x0 - 0.24, north_tap + 0.4)
+    for net in channel_nets:
+        if net.startswith("VSS"):
+            north_channel.stub(x0 - 0.4, north_tap + 0.2, net)
     north_channel.touch("VSS_guard", x1 + 0.4)
     for x, y, net in north.stubs:
         north_channel.stub(x, y, net)
@@ -745,11 +761,14 @@ def main(out):
     # bundles land in the main channel, with VSS lines between them
     for (side, net), top_y in bundle_top.items():
         bx = bundles[side][net]
-        key = main_channel.key(net, "top")
-        y_track = main_channel.y[key]
+        keys = [key for key in ((net, "top"), (net, "bottom")) if key in main_channel.y]
+        # F continues to its bottom track, which joins the halves beside the F switches
+        keys = keys if net == "F" else keys[:1]
+        y_track = min(main_channel.y[key] for key in keys)
         box(MET3, bx - 0.2, y_track - 0.25, bx + 0.2, top_y + 0.25)
-        via2(bx, y_track)
-        main_channel.touch(key, bx)
+        for key in keys:
+            via2(bx, main_channel.y[key])
+            main_channel.touch(key, bx)
     ground = main_channel.key("VSS", "top")
     for side, xs in shields.items():
         for x in xs:
@@ -781,20 +800,31 @@ def main(out):
         via2(t_link, y)
         main_channel.touch(("T", half_name), t_link)
 
+    # The share and reset phases serve the S switches alone, so their halves join just west of
+    # the S4 lane and the two channels just east of the S3 lane, over the outer switches on met3.
+    # Run the full width, the SH lines carried 77 fF, and their slower edges added about 0.4 mV
+    # to every integration in the summing testbench on the extracted core.
+    local = {net: lane_x["S3"] + SHIELD + 0.65 + index * TRACK_PITCH
+             for index, net in enumerate(("SH", "SH_B", "RS", "RS_B"))}
+    # east of the S3 lane the links keep clear of the S3 switches, which SH coupled to S3 alone
+    local_east = {net: x + 1.85 for net, x in local.items()}
+
     # the other nets join the halves of a channel west of the rows
     link = min(west, min(x for _, x in risers["w"])) - 1.0
     for channel in (main_channel, low_channel):
         for (net, half_name), y in list(channel.y.items()):
-            if net == "T" and channel is main_channel:
+            if net in ("T", "F") and channel is main_channel:
                 continue
             if half_name == "top" and (net, "bottom") in channel.y and net not in S_LANE:
+                x = -local[net] if net in local else link
                 y_low = channel.y[(net, "bottom")]
-                box(MET3, link - 0.2, y_low - 0.25, link + 0.2, y + 0.25)
-                via2(link, y)
-                via2(link, y_low)
-                channel.touch((net, "top"), link)
-                channel.touch((net, "bottom"), link)
-                link -= TRACK_PITCH
+                box(MET3, x - 0.2, y_low - 0.25, x + 0.2, y + 0.25)
+                via2(x, y)
+                via2(x, y_low)
+                channel.touch((net, "top"), x)
+                channel.touch((net, "bottom"), x)
+                if net not in local:
+                    link -= TRACK_PITCH
 
     # the lower channel joins the main one east of everything
     x_link = max(max(high for _, high in main_channel.reach.values()),
@@ -807,12 +837,14 @@ def main(out):
             continue
         target = main_channel.key("VSS" if net.startswith("VSS") else net, "bottom")
         y_main = main_channel.y[target]
-        box(MET3, x_link - 0.2, y - 0.25, x_link + 0.2, y_main + 0.25)
-        via2(x_link, y)
-        via2(x_link, y_main)
-        low_channel.touch(key, x_link)
-        main_channel.touch(target, x_link)
-        x_link += TRACK_PITCH
+        x = local_east.get(net, x_link)
+        box(MET3, x - 0.2, y - 0.25, x + 0.2, y_main + 0.25)
+        via2(x, y)
+        via2(x, y_main)
+        low_channel.touch(key, x)
+        main_channel.touch(target, x)
+        if net not in local:
+            x_link += TRACK_PITCH
 
     main_channel.draw()
     low_channel.draw()

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Wiring capacitance of the S nodes in the extracted dac_core, and the couplings between them."""
+"""Wiring capacitance of the S nodes in the extracted dac_core, the couplings between them, and the
+phase couplings onto the summing-node side."""
 
 import argparse
 import os
@@ -8,6 +9,8 @@ from itertools import combinations
 from pathlib import Path
 
 S_NODES = ("S1", "S2", "S3", "S4")
+PLATE_NODES = ("A", "X", "B", "T", "F", "U2", "U4")
+PHASE_VICTIMS = ("A", "X", "B", "T")
 SUFFIXES = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6),
             ("n", 1e-9), ("p", 1e-12), ("f", 1e-15), ("a", 1e-18))
 
@@ -99,6 +102,34 @@ def s_node_figures(capacitors):
     return totals, couplings
 
 
+def plate_figures(capacitors):
+    """Wiring of the nodes on the summing side, and for A, X, B and T the largest coupling from
+    a phase line and the largest difference between a phase and its complement, in fF. A phase is
+    any net whose complement (name_B) is in the netlist too."""
+    nets = {node for a, b, _ in capacitors for node in (a, b)}
+    phases = {net for net in nets if f"{net}_B" in nets}
+    phases |= {f"{net}_B" for net in phases}
+    totals, pairs = {}, {}
+    for a, b, farads in capacitors:
+        if a == b:
+            continue
+        femto = farads * 1e15
+        for node, other in ((a, b), (b, a)):
+            if node in PLATE_NODES:
+                totals[node] = totals.get(node, 0.0) + femto
+                pairs[(node, other)] = pairs.get((node, other), 0.0) + femto
+    result = {f"{node.lower()}_ff": value for node, value in totals.items()}
+    for node in PHASE_VICTIMS:
+        if node not in totals:
+            continue
+        coupling = [pairs.get((node, phase), 0.0) for phase in phases]
+        imbalance = [abs(pairs.get((node, phase), 0.0) - pairs.get((node, f"{phase}_B"), 0.0))
+                     for phase in phases if not phase.endswith("_B")]
+        result[f"{node.lower()}_phase_max_ff"] = max(coupling, default=0.0)
+        result[f"{node.lower()}_phase_imbalance_ff"] = max(imbalance, default=0.0)
+    return result
+
+
 def figures(capacitors):
     totals, couplings = s_node_figures(capacitors)
     result = {f"{node.lower()}_ff": value for node, value in totals.items()}
@@ -109,6 +140,7 @@ def figures(capacitors):
     result["s12_mismatch_ff"] = abs(totals["S1"] - totals["S2"])
     result["s34_mismatch_ff"] = abs(totals["S3"] - totals["S4"])
     result["s_coupling_max_ff"] = max(couplings.values())
+    result.update(plate_figures(capacitors))
     return result
 
 

@@ -50,39 +50,47 @@ Xcharge4d S4 SMP_B S4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.12
 * on-resistance at slow_cold for leakage while S1 still holds VREFP and S2 sits at VCM.
 * That state lasts one half clock, and the PMOS leaks about 45 pA in it (switch table,
 * ff, 1.62 V, 105 C).
-* Half-size dummies left both plates 2 to 2.9 mV low each time the gate opened. Dummies of
-* 0.61 and 0.96 um hold that within 0.8 mV from 0.9 to 1.4 V at tt, fast_hot and slow_cold.
-Xshare12n S1 SH S2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The NMOS and its dummies are held off. Between 0.9 and 1.4 V an NMOS gate at VDDA is near
+* threshold, so its channel charge, and that of its on dummies, grew with the plate's level
+* unlike the other plate's. The first share then came out 0.4 % short of half (halving row,
+* extracted core, tt). Off, they load S1 and S2 alike with their junctions only.
+Xshare12n S1 VSS S2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xshare12p S1 SH_B S2 VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xshare1dn S1 SH_B S1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.61 l=0.35 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
-Xshare1dp S1 SH S1 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
-Xshare2dn S2 SH_B S2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.61 l=0.35 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
-Xshare2dp S2 SH S2 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
+Xshare1dn S1 VSS S1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xshare1dp S1 SH S1 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xshare2dn S2 VSS S2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xshare2dp S2 SH S2 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * share S3 with S4
-* Below 0.9 V the PMOS sees at least 0.7 V of reverse drive, so short L costs no leakage.
+* Between 0.4 and 0.9 V the NMOS carries the share. The PMOS and its dummies are held off
+* for the reason given for the S1 to S2 share, the other way up, and see at least 0.7 V of
+* reverse drive there.
 Xshare34n S3 SH S4 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xshare34p S3 SH_B S4 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xshare34p S3 VDDA S4 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xshare3dn S3 SH_B S3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xshare3dp S3 SH S3 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xshare3dp S3 VDDA S3 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xshare4dn S4 SH_B S4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xshare4dp S4 SH S4 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xshare4dp S4 VDDA S4 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * reset S2 to VCM
 * S2 is pulled down to VCM, so the NMOS source sits at VCM and the NMOS does the work.
 * L of 0.5 passes 0.9 V better than 0.35 on nfet_01v8_lvt at slow_cold.
 * The PMOS stays small and long because S2 holds 1.4 V until the first integration.
-Xreset2n S2 RS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W of 3 is a compromise. The on dummy and its copy on S1 hold channel charge that falls
+* steeply as the plate rises towards 1.4 V at 1.62 V, so the first share of the halving row
+* missed with W of 4 at ff, 1.62 V, 105 C (0.23 LSB), and with W of 2 the first reset from
+* 1.4 V did not finish at slow_cold (0.33 LSB).
+Xreset2n S2 RS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xreset2p S2 RS_B VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xreset2dn S2 RS_B S2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xreset2dn S2 RS_B S2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xreset2dp S2 RS S2 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * S1 copy of the S2 reset
 * Static copies of the reset gate (off) and its dummy (on, as it is while sharing) give S1 the
 * same capacitance and leakage as S2 without injecting anything.
-Xmatch1n S1 VSS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmatch1n S1 VSS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xmatch1p S1 VDDA VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xmatch1dn S1 VDDA S1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmatch1dn S1 VDDA S1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xmatch1dp S1 VSS S1 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * reset S4 to VCM
@@ -109,15 +117,17 @@ Xselect2ud U2 UA2_B U2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 Xselect2v U2 UV2 VSUM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * The UV dummy is a little over half size. Its surplus charge goes onto the U plate as it
 * leaves VSUM and cancels the 0.6 to 1.5 mV that the X switch leaves on A, which each
-* integration would otherwise add to Cint through the unit.
-Xselect2vd U2 UV2_B U2 VSS sky130_fd_pr__nfet_01v8 w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
+* integration would otherwise add to Cint through the unit. 0.525 um was trimmed on the
+* extracted core, where 0.52 left +0.21 mV per integration at fast_hot and 0.54 left -0.32 mV
+* at slow_cold (summing testbench).
+Xselect2vd U2 UV2_B U2 VSS sky130_fd_pr__nfet_01v8 w=0.525 l=0.15 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
 
 * U4 select
 Xselect4a U4 UA4 A VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xselect4ad A UA4_B A VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xselect4ud U4 UA4_B U4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xselect4v U4 UV4 VSUM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xselect4vd U4 UV4_B U4 VSS sky130_fd_pr__nfet_01v8 w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
+Xselect4vd U4 UV4_B U4 VSS sky130_fd_pr__nfet_01v8 w=0.525 l=0.15 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
 
 * input gate
 * 4 um keeps the sampling time constant with the 1 kohm source near 2 ns.

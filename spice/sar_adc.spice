@@ -44,7 +44,7 @@ xdecouple_vcm VCM VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xdecouple_vsum VSUM VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 * wire loads
-xloads s1 s2 s3 s4 u2 u4 a f x t b out inp cmp comp VIN VSS core_loads
+xloads out inp cmp comp VIN VSS core_loads
 xphase_loads clk_core track integrate_en compare_en decision smp smp_b az az_b rf rf_b flp flp_b
 + ua2 ua2_b uv2 uv2_b ua4 ua4_b uv4 uv4_b rs rs_b sh sh_b VSS phase_loads
 xlogic_loads rst_core fast_core fast_bias DATA7 DATA6 DATA5 DATA4 DATA3 DATA2 DATA1 DATA0 EOC VSS
@@ -61,22 +61,10 @@ xcap1 INP VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcap2 INP VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 .ends ota_filter
 
-* wire loads, estimated before layout
-* The MIM model has no plate-to-substrate term, so the bottom-plate load of every capacitor is
-* part of these figures (about 0.03 fF/um2 of met3 plus fringe). The four S nodes carry equal
-* loads because the halving needs equal parasitics on a pair. Block testbenches use this too.
-.subckt core_loads S1 S2 S3 S4 U2 U4 A F X T B OUT INP CMP COMP VIN VSS
-cwire_s1 S1 VSS 3f
-cwire_s2 S2 VSS 3f
-cwire_s3 S3 VSS 3f
-cwire_s4 S4 VSS 3f
-cwire_u2 U2 VSS 6f
-cwire_u4 U4 VSS 6f
-cwire_a A VSS 25f
-cwire_f F VSS 12f
-cwire_x X VSS 8f
-cwire_t T VSS 15f
-cwire_b B VSS 4f
+* wire loads outside the drawn core, estimated
+* The nodes inside dac_core take their wiring from its extracted layout. OUT runs from the core's
+* edge to the OTA and the comparator, and VIN from the pin to the core.
+.subckt core_loads OUT INP CMP COMP VIN VSS
 cwire_out OUT VSS 40f
 cwire_inp INP VSS 5f
 cwire_cmp CMP VSS 5f
@@ -84,10 +72,11 @@ cwire_comp COMP VSS 5f
 cwire_vin VIN VSS 10f
 .ends core_loads
 
-* phase lines and phase_gen inputs, estimated before layout
-* A phase line runs about 100 um of met1 and met2 from phase_gen along the switch row, at about
-* 0.2 fF/um with its neighbours in the bus counted to ground. The requests and the clock stay
-* beside sar_ctrl, but the clock also reaches all 35 of its flip-flops. CMP is in core_loads.
+* phase lines and phase_gen inputs, estimated
+* Inside the drawn core the phase lines are extracted. Outside it a phase line runs about 30 um
+* of met2 from phase_gen to the core's edge, at about 0.2 fF/um with its neighbours in the bus
+* counted to ground. The requests and the clock stay beside sar_ctrl, but the clock also reaches
+* all 35 of its flip-flops. CMP is in core_loads.
 .subckt phase_loads CLK TRACK INTEGRATE_EN COMPARE_EN DECISION SMP SMP_B AZ AZ_B RF RF_B FLP FLP_B
 + UA2 UA2_B UV2 UV2_B UA4 UA4_B UV4 UV4_B RS RS_B SH SH_B VSS
 cwire_clk CLK VSS 40f
@@ -95,26 +84,26 @@ cwire_track TRACK VSS 10f
 cwire_integrate_en INTEGRATE_EN VSS 10f
 cwire_compare_en COMPARE_EN VSS 10f
 cwire_decision DECISION VSS 10f
-cwire_smp SMP VSS 20f
-cwire_smp_b SMP_B VSS 20f
-cwire_az AZ VSS 20f
-cwire_az_b AZ_B VSS 20f
-cwire_rf RF VSS 20f
-cwire_rf_b RF_B VSS 20f
-cwire_flp FLP VSS 20f
-cwire_flp_b FLP_B VSS 20f
-cwire_ua2 UA2 VSS 20f
-cwire_ua2_b UA2_B VSS 20f
-cwire_uv2 UV2 VSS 20f
-cwire_uv2_b UV2_B VSS 20f
-cwire_ua4 UA4 VSS 20f
-cwire_ua4_b UA4_B VSS 20f
-cwire_uv4 UV4 VSS 20f
-cwire_uv4_b UV4_B VSS 20f
-cwire_rs RS VSS 20f
-cwire_rs_b RS_B VSS 20f
-cwire_sh SH VSS 20f
-cwire_sh_b SH_B VSS 20f
+cwire_smp SMP VSS 6f
+cwire_smp_b SMP_B VSS 6f
+cwire_az AZ VSS 6f
+cwire_az_b AZ_B VSS 6f
+cwire_rf RF VSS 6f
+cwire_rf_b RF_B VSS 6f
+cwire_flp FLP VSS 6f
+cwire_flp_b FLP_B VSS 6f
+cwire_ua2 UA2 VSS 6f
+cwire_ua2_b UA2_B VSS 6f
+cwire_uv2 UV2 VSS 6f
+cwire_uv2_b UV2_B VSS 6f
+cwire_ua4 UA4 VSS 6f
+cwire_ua4_b UA4_B VSS 6f
+cwire_uv4 UV4 VSS 6f
+cwire_uv4_b UV4_B VSS 6f
+cwire_rs RS VSS 6f
+cwire_rs_b RS_B VSS 6f
+cwire_sh SH VSS 6f
+cwire_sh_b SH_B VSS 6f
 .ends phase_loads
 
 * other logic ports, estimated before layout

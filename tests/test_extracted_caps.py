@@ -74,3 +74,18 @@ def test_prints_figures(capsys):
     printed = capsys.readouterr().out
     assert "s1_ff = 10.5" in printed
     assert "s_coupling_max_ff = 0.5" in printed
+
+
+def test_phase_couplings_on_the_summing_side():
+    capacitors = plain(0.0, 0.0, 1e-15, 1e-15) + [
+        ("A", "VSS", 20e-15), ("A", "AZ", 0.05e-15), ("AZ_B", "A", 0.02e-15),
+        ("X", "VSS", 8e-15), ("X", "UA2_B", 0.01e-15), ("UA2", "VSS", 1e-15),
+        ("AZ", "AZ_B", 1e-15), ("A", "X", 5e-15)]
+    values = figures(capacitors)
+    assert values["a_ff"] == pytest.approx(25.07, rel=1e-9)
+    assert values["x_ff"] == pytest.approx(13.01, rel=1e-9)
+    assert values["a_phase_max_ff"] == pytest.approx(0.05, rel=1e-9)
+    assert values["a_phase_imbalance_ff"] == pytest.approx(0.03, rel=1e-9)
+    # UA2_B is a phase because UA2 is in the netlist, and X sees only one of the pair
+    assert values["x_phase_imbalance_ff"] == pytest.approx(0.01, rel=1e-9)
+    assert "t_phase_max_ff" not in values

@@ -15,7 +15,7 @@ driver and the gate-side wiring of the loads, about 1 to 2 fF a pin:
 
 | Subcircuit | Nets | Load |
 |---|---|---|
-| phase_loads | every switch phase and its complement | 20 fF |
+| phase_loads | every switch phase and its complement | 6 fF |
 | phase_loads | clk_core | 40 fF |
 | phase_loads | track, integrate_en, compare_en, decision | 10 fF |
 | logic_loads | rst_core, fast_core | 10 fF |
@@ -23,8 +23,9 @@ driver and the gate-side wiring of the loads, about 1 to 2 fF a pin:
 | logic_loads | DATA[7:0], EOC | 15 fF |
 | core_loads | cmp, comp | 5 fF |
 
-A phase line runs about 100 um of met1 and met2 from phase_gen along the switch row, and 0.2 fF/um
-counts its neighbours in the bus as ground. The internal nodes of the cells stay unloaded. That
+Inside the drawn dac_core the phase lines are extracted, so a phase line's estimate covers only
+the 30 um or so of met2 from phase_gen to the core's edge, with 0.2 fF/um counting its
+neighbours in the bus as ground. The internal nodes of the cells stay unloaded. That
 matters most in the delay cells (dlygate4sd3_1), whose delay sets the non-overlap of the phases,
 so the non-overlap times from the schematic are the short side of the real ones. A block
 testbench that drives phase_gen can instantiate phase_loads too, so its phases see the same

@@ -1,43 +1,40 @@
-S1-S2 share gate left both plates 2 to 2.9 mV low
-=================================================
+S1-S2 share gate moves both plates when it opens
+================================================
 
-Each time the S1-S2 gate opened, at the rising edge before an integration, S1 and S2 both
-dropped by 2.0 to 2.9 mV between 0.9 and 1.4 V, and every U2 step came out 1 to 1.5 mV short.
-Both plates moved together, so it was not the split of the channel charge but the dummies not
-matching the main devices' charge. Two half-width dummies hold more charge than one device of
-the full width, and the balance between the NMOS and PMOS sides shifts with the level. We sized
-the dummies on a deck with the gate alone between two 100 fF plates, driven by buf_2 and inv_2
-as in phase_gen (schematic). With NMOS dummies of 0.61/0.35 and PMOS dummies of 0.96/1 the
-plates move as follows, in mV:
+When the S1-S2 gate opens at the rising edge before an integration, S1 and S2 both drop by
+2.0 to 2.9 mV between 0.9 and 1.4 V. Both plates move together, so the cause is not the split of
+the channel charge. It is the half-width dummies, which hold more charge than the main devices.
+When the gate closes they give the same charge back, so over a whole share the unit loses much
+less than the opening step suggests. The summing testbench used to read S before the opening
+and counted the step as a residue of U2 (see the note on the summing-node residue).
 
-.. list-table::
+We tried dummies of 0.61/0.35 (NMOS) and 0.96/1 (PMOS), sized on a deck with the gate alone
+between two 100 fF plates, driven by buf_2 and inv_2 as in phase_gen (schematic). They bring the
+opening step to within 0.8 mV at tt, fast_hot and slow_cold. Over a whole share, however, they
+changed S2 by 0.17 mV at most, as the table shows. In the summing testbench the charge that U2
+carried moved by less than 0.02 mV, and the halving row on the schematic went from 0.246 to
+0.267 LSB for pair 12 at tt. The dummies therefore stayed at half size.
+
+.. list-table:: S2 error after one share from S1 to S2 at 0.9 V (mV)
    :header-rows: 1
 
-   * - Corner
-     - 0.9 V
-     - 1.025 V
-     - 1.15 V
-     - 1.4 V
-   * - tt, half-size dummies
-     - -2.01
-     - -2.47
-     - -2.67
-     - -2.88
-   * - tt
-     - +0.16
-     - -0.24
-     - -0.29
-     - +0.07
-   * - fast_hot
-     - +0.60
+   * - Corner, dummies
+     - S1 at 1.4 V
+     - S1 at 1.15 V
+     - S1 at 1.025 V
+   * - tt, half size
+     - +0.41
+     - +0.32
+     - +0.15
+   * - tt, 0.61 and 0.96 um
+     - +0.24
+     - +0.28
+     - +0.14
+   * - slow_cold, half size
+     - +2.03
+     - +1.25
+     - +0.53
+   * - slow_cold, 0.61 and 0.96 um
+     - +1.88
+     - +1.18
      - +0.50
-     - +0.51
-     - +0.71
-   * - slow_cold
-     - +0.48
-     - -0.55
-     - -0.80
-     - -0.29
-
-The S3-S4 gate keeps its half-size dummies. In the summing testbench at tt it moves S3 by about
--0.7 mV and S4 by less than 0.05 mV, so a quarter of the S3 drop reaches the next U4 step.

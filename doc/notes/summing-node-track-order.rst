@@ -11,3 +11,5 @@ UA2_B). A dummy's ends now meet behind the gate and only one stub leaves it, and
 group is drawn as the mirror of the U2 group. A now sees 0.77 and 0.90 fF from AZ and AZ_B, and
 1.41 and 1.61 fF from UA2 and UA2_B (extracted dac_core). The summing bench has not yet been run
 on the extracted core.
+A, X, B and the U plates have since left this channel for the switch row above the array (see
+the note on the summing residue of the channel-routed core).

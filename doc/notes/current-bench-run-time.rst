@@ -1,0 +1,16 @@
+Current testbench over its time limit
+=====================================
+
+The current testbench keeps sar_ctrl as its synthesised transistors, so the supply current
+includes the logic. It ran three conversions in fast mode, then a second reset and three
+conversions in slow mode, 67 clock periods in all. On the loaded 8-core machine it took
+15.9 CPU-minutes at tt (signoff sim, schematic), over the 15-minute limit of a single run.
+The cost follows the clock edges rather than the time step: a 20 ns maximum step in slow mode
+instead of 10 ns saved 3 %.
+
+The testbench now changes FAST and CLK together right after the first fast conversion with
+EOC, as the datasheet allows, and averages the slow-mode current over the next conversion with
+EOC. That is 53 periods in all, and the run took 13.9 CPU-minutes. The averaged conversion
+starts on the slow bias at its sampling, so it still holds the OTA's settling to that bias.
+The slow-mode figure rose from 15.7 to 16.1 uA (VDDA 9.4 to 9.8 uA) with the same netlists,
+which errs on the safe side of the current rows. Both codes stay within one code of 138.

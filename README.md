@@ -18,12 +18,12 @@ Vo towards VCM by Vref/4, Vref/8 and so on, while the comparator decides on Vo a
 
 | Block | File | Contents |
 |---|---|---|
-| dac_core | spice/dac_core.spice | four units, Cint in two halves, Caz, Cls, every switch and its dummy |
+| dac_core | spice/dac_core.spice, layout/dac_core.py | four units, Cint in two halves, Caz, Cls, edge units, every switch and its dummy; drawn and extracted |
 | ota | spice/ota.spice | two-stage Miller OTA, pfet_01v8_lvt pair, two bias settings from IBIAS |
 | comparator | spice/comparator.spice | double-tail dynamic comparator with a set-reset output latch |
 | phase_gen | spice/phase_gen.spice | non-overlapping, ordered switch phases in sky130_fd_sc_hd cells |
 | sar_ctrl | rtl/sar_ctrl.sv | ring of ten flip-flops, decision and output registers, synthesised by Yosys |
-| sar_adc | spice/sar_adc.spice | top level with decoupling and estimated wire loads |
+| sar_adc | spice/sar_adc.spice | top level with decoupling and estimated wire loads outside the drawn core |
 
 ## Results
 
@@ -59,20 +59,44 @@ residue of each of seven integrations with discharged pairs, which the model wil
 
 ## Getting started
 
-Two commands on a fresh machine with the tools of the chip image (ngspice, Yosys, the sky130A
-PDK under `$PDK_ROOT`, and signoff):
+Two commands on a fresh machine with the tools of the chip image (ngspice, Icarus Verilog, Yosys,
+the sky130A PDK under `$PDK_ROOT`, gdstk, and signoff):
 
 ```
 make demo     # converts the nine levels in fast mode at tt and prints the codes
 make check    # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make demo` synthesises sar_ctrl, writes its SPICE netlist under build/ and runs the whole
-circuit on transistors, which takes about 12 minutes. `make check` is what CI runs (.ci/run installs pytest first).
+`make demo` synthesises sar_ctrl, compiles its RTL for Icarus, draws and extracts dac_core and
+runs the whole circuit at tt, which takes about 12 CPU-minutes. `make check` is what CI runs
+(.ci/run installs pytest and gdstk first). `make layout` writes build/gds/dac_core.gds, and
+`make crossings` and `make mismatch` repeat the one-off runs recorded in doc/crossings.rst.
 
 signoff is a tool that this project needs: it runs the testbenches at the corners of the
 specification and holds every figure to its row. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+
+## How the testbenches simulate the logic
+
+Every analog block, phase_gen and the drawn core's extraction run as transistors in every
+testbench. sar_ctrl runs in one of two forms:
+
+| Form | Testbenches | Why |
+|---|---|---|
+| RTL in Icarus through ngspice's d_cosim (benches/sar_ctrl_cosim.inc) | conversion_fast, conversion_slow, offset, overrange, top_of_range | the 1400 transistors of the synthesised logic took two thirds of the CPU time of a whole-circuit run |
+| synthesised sky130_fd_sc_hd netlist (build/sar_ctrl.spice) | current | the supply current must include the logic, and its own rows check the codes it converts |
+
+In the RTL form an adc_bridge reads the logic's inputs and a dac_bridge with 0.3 ns edges drives
+its outputs. Each output reaches phase_gen and the pins through a kit buf_1, and each input is
+loaded by the kit cells that take it in the synthesised netlist. The clock-to-output time is
+0.37 ns against 0.31 ns on transistors. At tt conversion_fast gave the same nine codes in both
+forms, in a third of the CPU time. The logic's timing over the corners is left to the static
+timing of the flow, which is not built yet.
+
+ngspice forces trtol = 1 whenever an XSPICE device is present, and the integrator needs that
+tolerance anyway: with the default, Vo of the whole circuit moved 4 to 11 mV. Every testbench
+that integrates charge sets it once in its fixture (benches/adc_fixture.inc,
+benches/integrator.inc, benches/halving.sp) and prints it.
 
 ## Ports
 
@@ -101,12 +125,13 @@ still ran on the old bias.
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, hand-written |
-| rtl/ | sar_ctrl and its Yosys script |
-| benches/ | ngspice testbenches run by signoff |
-| sar/ | Python product code: linearity figure, gm/ID tables, switch table, netlist writer |
-| signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
+| rtl/ | sar_ctrl, its Yosys script and the timescale for Icarus |
+| layout/ | the gdstk script that draws dac_core, and the script of its picture |
+| benches/ | ngspice testbenches and fixtures run by signoff |
+| sar/ | Python product code: linearity figure, extracted S-node capacitances, gm/ID tables, switch table, netlist writer |
+| signoff/ | sign-off configurations, the copy of the locked limits, the pending list, and the one-off corners in signoff/oneoff/ |
 | tests/ | pytest, with test inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | review table, switch table, design notes |
+| doc/ | review table, switch table, crossings, layout picture, design notes |
 
 `make tables` writes gm/ID and switch tables under build/tables, and `make switches` regenerates
 doc/switches.rst. Both run ngspice and are not part of CI.
