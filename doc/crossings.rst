@@ -5,8 +5,11 @@ The sign-off corners put slow transistors with the cold end and the low supply, 
 transistors with the hot end and the high supply. The ranges of the specification also allow
 combinations that pull against each other, so each block's shortest testbench was run once at
 those crossings before the corners were taken as closed. The corners are defined in
-signoff/oneoff/sar_adc_oneoff.toml and `make crossings` runs them all. Every figure below comes
-from `signoff sim` on that configuration, on the schematic unless the table says otherwise.
+signoff/oneoff/sar_adc_oneoff.toml, and `make crossings` runs them all. Every figure below comes
+from `signoff sim` on that configuration. dac_core is its drawn and extracted layout in every
+testbench that holds it; the stability testbench holds the OTA alone, as a schematic. The
+whole-circuit testbenches run sar_ctrl as its RTL (README, on how the testbenches simulate the
+logic).
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -49,12 +52,16 @@ from `signoff sim` on that configuration, on the schematic unless the table says
      - low
      - slow transistors against fast passives
 
+Summary: every block figure holds at every crossing. The fast-mode nine levels hold at every
+crossing. The slow-mode nine levels miss at ff, 1.62 V and 105 C (1.71 LSB against 1.5 LSB);
+that case is listed in signoff/pending and explained in the last section.
+
 Stability
 ---------
 
-OTA loop in the integrate, flip and auto-zero configurations (stability bench, schematic). The
-integrate margins are the rows phase_margin_fast and phase_margin_slow (55 degrees), and the plan
-asks 45 degrees of the other two.
+OTA loop in the integrate, flip and auto-zero configurations (stability testbench). The
+integrate margins are the rows phase_margin_fast and phase_margin_slow (55 degrees), and the
+plan asks 45 degrees of the other two.
 
 .. list-table::
    :header-rows: 1
@@ -108,10 +115,9 @@ Every margin holds. The lowest, 55.0 degrees in auto-zero at slow_devices_fast_p
 Integrator settling
 -------------------
 
-Settling testbench, fast bias, error 40 ns after the Vref/4 step and the time of the last exit
-from a 1 mV band (row settling, 1 mV at slow_cold), and the first steps (own rows, 250 mV
-+/- 10 mV). These runs used the schematic of dac_core with its first phase order, before the
-reset of S2 and S4 was moved behind the U selects (note on the summing-node residue).
+Settling testbench, fast bias: error 40 ns after the Vref/4 step and time of the last exit from
+a 1 mV band (row settling, 1 mV), the first steps (own rows first_step_down and first_step_up,
+250 mV +/- 10 mV) and the input pair's tail headroom.
 
 .. list-table::
    :header-rows: 1
@@ -121,85 +127,117 @@ reset of S2 and S4 was moved behind the U selects (note on the summing-node resi
      - Last exit from 1 mV
      - First steps
      - Tail headroom
+   * - slow_cold
+     - 0.42 mV
+     - 36.6 ns
+     - -248.4 / +248.9 mV
+     - 0.49 V
    * - fast_hot
-     - 0.23 mV
-     - 18.8 ns
-     - -248.2 / +251.1 mV
-     - 1.17 V
+     - 0.38 mV
+     - 19.7 ns
+     - -246.8 / +248.5 mV
+     - 1.18 V
    * - fast_hot_low_supply
-     - 0.26 mV
-     - 20.2 ns
-     - -248.7 / +251.5 mV
+     - 0.42 mV
+     - 21.6 ns
+     - -247.1 / +248.9 mV
      - 0.86 V
    * - slow_hot
-     - 0.23 mV
-     - 23.3 ns
-     - -249.2 / +251.3 mV
+     - 0.35 mV
+     - 23.7 ns
+     - -248.1 / +249.1 mV
      - 0.71 V
    * - fast_devices_slow_passives
-     - 0.07 mV
-     - 21.1 ns
-     - -248.6 / +250.8 mV
+     - 0.08 mV
+     - 22.8 ns
+     - -247.7 / +248.6 mV
      - 0.95 V
    * - slow_devices_fast_passives
-     - 0.22 mV
-     - 19.7 ns
-     - -248.9 / +251.5 mV
+     - 0.38 mV
+     - 20.6 ns
+     - -247.6 / +248.7 mV
      - 0.71 V
+
+The slow_cold error grew from 0.09 mV to 0.42 mV when the S2 reset was narrowed from W of 4 to
+3 (comment in spice/dac_core.spice): its last exit from the 1 mV band is now 36.6 ns, 3.4 ns
+inside the 40 ns of the row.
 
 In slow mode the bias is an eighth and the clock a tenth, so the slow-bias settling testbench
 (settling_slow) reads the error 400 ns after the step. At slow_hot (ss, 1.62 V, 105 C, the corner
-where the fixed bias gives the least gm) the error was 0.12 mV and the last exit from the 1 mV
-band came 149 ns after the step, well inside the 400 ns window and the plan's 20 % margin.
+where the fixed bias gives the least gm) the error was 0.27 mV and the last exit from the 1 mV
+band came 159 ns after the step.
 
-Whole circuit
--------------
+Summing node and halving
+------------------------
 
-sar_ctrl ran as its RTL (d_cosim) in these runs, with the schematic of dac_core and its first
-phase order. Codes are for the levels at the centres of codes 12, 41, 70, 99, 128, 157, 186, 215
-and 244, and the error is the largest after the least-squares line (rows conversion_fast and
-conversion_slow_hot, 1.5 LSB).
+Summing testbench (own row summing_residue, 0.2 mV per integration) and halving testbench
+(row halving of the drawn core, 0.2 LSB, worst of the first shares of each pair).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 38 10
 
    * - Corner
-     - Testbench
+     - Summing residue
+     - Halving, S1-S2 / S3-S4
+   * - slow_cold
+     - -0.181 mV
+     - 0.143 / 0.029 LSB
+   * - fast_hot_low_supply
+     - +0.138 mV
+     - 0.166 / 0.100 LSB
+   * - fast_devices_slow_passives
+     - -0.018 mV
+     - 0.066 / 0.133 LSB
+   * - slow_devices_fast_passives
+     - -0.180 mV
+     - 0.076 / 0.079 LSB
+
+Both hold everywhere. The residue at slow_cold and slow_devices_fast_passives uses 90 % of its
+limit.
+
+Whole circuit, fast mode
+------------------------
+
+Codes for the levels at the centres of codes 12, 41, 70, 99, 128, 157, 186, 215 and 244, and the
+largest error after the least-squares line (row conversion_fast, 1.5 LSB), with the lowest
+voltages of A and X.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 38 10 12 12
+
+   * - Corner
      - Codes
      - Error
+     - Lowest A
+     - Lowest X
+   * - slow_cold
+     - 13 42 71 100 129 159 188 217 246
+     - 0.44 LSB
+     - 0.196 V
+     - 0.218 V
    * - fast_hot_low_supply
-     - conversion_fast
-     - 13 43 71 101 129 159 189 217 247
-     - 0.89 LSB
+     - 13 43 71 101 129 159 190 219 247
+     - 1.22 LSB
+     - 0.207 V
+     - 0.236 V
    * - fast_devices_slow_passives
-     - conversion_fast
-     - 13 43 72 101 130 159 188 217 246
-     - 0.62 LSB
-   * - slow_devices_fast_passives
-     - conversion_fast
-     - 13 43 71 101 129 158 187 217 246
-     - 0.71 LSB
-   * - fast_hot_low_supply
-     - conversion_slow
-     - 13 43 71 101 129 159 189 217 247
+     - 13 42 71 101 129 159 189 218 247
      - 0.89 LSB
+     - 0.211 V
+     - 0.230 V
+   * - slow_devices_fast_passives
+     - 13 43 71 101 129 159 189 218 247
+     - 1.00 LSB
+     - 0.207 V
+     - 0.235 V
 
-conversion_slow at ff, 1.62 V and 105 C is the case of the S-node leakage over its 10 pA
-budget (doc/switches.rst): the nine levels hold with 0.6 LSB of margin there, against 0.71 LSB
-at tt and 105 C. The lowest voltages of A and X in that run were 0.18 V and 0.21 V.
-
-The runs of conversion_fast at fast_hot_low_supply also drew four mismatch samples (the
-mismatch row below was in force for that run): 1.12, 1.67, 1.89 and 0.89 LSB. Two of the four
-miss 1.5 LSB. Mismatch is not part of the conversion rows, which the specification states at
-the corners without it, but this is the weakest case found, and the mismatch run at tt below
-has little margin too.
+The fast_hot_low_supply figure, 1.22 LSB, is the weakest of the fast-mode runs.
 
 Top of the span in slow mode
 ----------------------------
 
-top_of_range converts VIN at 1.40 V and at 1.45 V in slow mode, after two dropped conversions
-(RTL logic, schematic core).
+top_of_range converts VIN at 1.40 V and at 1.45 V in slow mode after two dropped conversions.
 
 .. list-table::
    :header-rows: 1
@@ -212,15 +250,15 @@ top_of_range converts VIN at 1.40 V and at 1.45 V in slow mode, after two droppe
    * - fast_hot
      - 255
      - 255
-     - 0.144 V
-     - 0.175 V
+     - 0.178 V
+     - 0.204 V
    * - fast_hot_low_supply
      - 255
      - 255
-     - 0.142 V
-     - 0.175 V
+     - 0.177 V
+     - 0.206 V
 
-A stays 0.14 V above ground, so no junction on A or X conducts at the top of the span.
+A stays 0.18 V above ground, so no junction on A or X conducts at the top of the span.
 
 Mismatch
 --------
@@ -228,8 +266,7 @@ Mismatch
 `make mismatch` runs the fast-mode nine levels at tt over four fixed-seed mismatch samples
 (row conversion_mismatch of signoff/oneoff/sar_adc_oneoff.toml). The kit's MIM model carries
 mismatch: its capacitance has a Gaussian term of 0.47 % um over the square root of the area
-(sw_mm_cmim), which is 0.066 % for a 100 fF unit. The run used the schematic of dac_core with
-the final phase order and UV dummies of 0.48 um.
+(sw_mm_cmim), which is 0.066 % for a 100 fF unit.
 
 .. list-table::
    :header-rows: 1
@@ -238,20 +275,88 @@ the final phase order and UV dummies of 0.48 um.
      - Codes, levels 12 to 244
      - Error
    * - none
-     - 13 42 71 101 129 158 187 217 246
-     - 0.77 LSB
+     - 12 42 71 101 129 159 189 217 247
+     - 0.70 LSB
    * - 1
-     - 13 42 71 101 128 158 188 217 246
-     - 1.33 LSB
+     - 13 42 71 101 129 159 189 218 247
+     - 0.89 LSB
    * - 2
-     - 14 43 72 102 129 159 188 218 247
-     - 1.22 LSB
+     - 14 43 72 102 130 159 189 218 247
+     - 0.69 LSB
    * - 3
-     - 13 43 72 102 129 159 188 218 247
-     - 1.11 LSB
+     - 13 42 71 101 129 159 189 218 247
+     - 0.89 LSB
    * - 4
-     - 13 42 71 101 128 158 187 217 246
-     - 1.22 LSB
+     - 11 41 70 99 128 158 187 216 246
+     - 0.46 LSB
 
-Every sample holds 1.5 LSB, but mismatch takes 0.35 to 0.55 LSB of the margin, mostly at the
-mid-scale code (128 against 129 for the others' common shift).
+Every sample holds 1.5 LSB with at least 0.61 LSB to spare.
+
+Whole circuit, slow mode at ff, 1.62 V and 105 C
+------------------------------------------------
+
+conversion_slow at fast_hot_low_supply gave codes 15 43 73 103 131 159 191 219 249, an error of
+1.71 LSB against 1.5 LSB (worst at the level of code 157), with A no lower than 0.214 V and X no
+lower than 0.238 V. The same corner in fast mode gave 1.22 LSB. The miss is listed in
+signoff/pending (slow_mode_a_leakage) and stays there until it is mended.
+
+The runs below were made by hand outside the project on copies of that run's deck, to find the
+cause. They are diagnoses and attempts, not product runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 34 16
+
+   * - Run
+     - Codes
+     - Error
+   * - slow mode as built (the crossing run)
+     - 15 43 73 103 131 159 191 219 249
+     - 1.71 LSB
+   * - the same with a 2 ns maximum time step instead of 10 ns
+     - 15 43 73 103 131 159 191 219 249
+     - 1.71 LSB
+   * - fast OTA bias with the slow clock
+     - 14 43 71 102 129 159 191 219 249
+     - 1.78 LSB
+   * - junction areas of dac_core's shorted dummies set to their drawn size (see below)
+     - 15 43 73 103 131 159 191 219 249
+     - 1.71 LSB
+   * - no junction area on A, U2, U4 and X
+     - 13 43 71 102 129 159 190 219 248
+     - 1.44 LSB
+   * - attempt: comparator fired 128 ns into the share half through an RC delay and buf_1
+     - 16 44 71 95 130 159 183 219 245
+     - 5.29 LSB
+   * - attempt: comparator input through 5 kohm with 400 fF at the comparator
+     - 15 43 72 103 130 159 191 219 249
+     - 1.52 LSB
+   * - attempt: both, with an ideal clean firing edge at 130 ns
+     - 14 43 71 103 129 159 191 219 249
+     - 1.89 LSB
+
+Cause. In slow mode Vo drifts upwards at 0.33 mV/us during every half clock in which nothing
+switches, at every level, so the last decisions of a conversion see Vo about 2.5 mV higher than
+the first. Levels whose last residues fall within that band come out one or two codes high and
+the others do not. The drift is the reverse leakage of the n+ junctions on the island of A: the
+charge it takes from A goes onto Cint, and while a U plate is selected its junctions add to it.
+With no junction area on A, U2, U4 and X the drift fell to 0.025 mV/us and the nine levels met
+1.5 LSB, though with only 0.06 LSB to spare. The time step, the OTA bias and the comparator's
+timing are not the cause. With a clean firing edge 130 ns into the share half, every decision
+agreed with Vo at the firing instant to within 0.3 mV (checked in the last attempt), and the
+codes still missed. The RC-delayed edge through buf_1 gave decisions 12 to 20 mV wrong, and the
+comparator's kickback moved Vo by 20 to 30 mV when it fired into the quiet slow-bias OTA.
+
+The extraction counts part of that junction twice. For every node that holds a dummy with its
+source and drain joined, the extracted netlist gives one such dummy the node's whole diffusion
+area and perimeter (2.70 um2 and 19.7 um on A) while the node's other devices keep their own,
+so A carries 4.72 um2 and 33.7 um against 2.70 um2 and 19.7 um drawn, and U2 and U4 carry 3.31
+um2 against 1.91 um2. With the drawn areas the drift is 0.20 mV/us, and the codes are the same.
+So the drawn core misses this case too, and the leakage of A has to come down by most of an
+order of magnitude.
+
+Mend, not yet drawn: balance the n+ junctions of A and of the U plates with p+ diffusion in an
+n-well at VDDA, whose reverse current flows the other way (kit diode models at 105 C: 7.5 pA
+for 1 um2 with 4 um of edge on n+ at 0.4 V, 4.6 to 5.3 pA for the same p+ at 1.62 to 1.98 V,
+both independent of the process corner), or draw less n+ on A by sharing the diffusion of
+each switch with its dummy.

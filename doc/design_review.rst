@@ -25,8 +25,9 @@ First review
      - high
      - Auto-zero through the level-shift capacitor Cls, refreshed to VCM - VSUM during the
        conversion, so OUT rests near VCM and A stays between 0 and 0.8 V.
-     - conversion_fast and conversion_slow print min_a_v and min_x_v. The slow-mode run at ff
-       105 C with VIN at 1.40 and 1.45 V is not built yet (pending).
+     - conversion_fast and conversion_slow print min_a_v and min_x_v. top_of_range converts
+       VIN at 1.40 and 1.45 V in slow mode at ff, 105 C on both supplies (`make crossings`,
+       doc/crossings.rst).
    * - 2
      - Standard transmission gates at mid-rail are off at slow_cold, with 0.4 to 1.8 Mohm at
        VCM.
@@ -41,8 +42,8 @@ First review
      - high
      - Crossover of 40 MHz or more and 40 V/us at the slowest fixed-bias corner, phase margin
        designed for 65 degrees.
-     - settling row at slow_cold. The settling runs at fast_hot and at ss 105 C in slow mode
-       are not built yet (pending).
+     - settling row at slow_cold. settling at fast_hot and the crossings, and settling_slow at
+       ss, 1.62 V, 105 C (`make crossings`, doc/crossings.rst).
    * - 4
      - A line through the end codes carries their rounding into the middle, so an ideal
        converter with 1 % gain error already showed 0.75 LSB.
@@ -144,8 +145,8 @@ Second review
        so S-node leakage is worst at the low supply.
      - medium
      - The switch table gives off-leakage at ff, 105 C at both 1.62 and 1.98 V.
-     - doc/switches.rst. The slow-mode conversion at ff, 1.62 V, 105 C is not run yet
-       (pending).
+     - doc/switches.rst, and conversion_slow at ff, 1.62 V, 105 C (`make crossings`,
+       doc/crossings.rst).
 
 Review of the first whole circuit
 ---------------------------------
@@ -218,3 +219,12 @@ continue the numbering of the plan's review with letters.
      - The overrange testbench converts VIN at VDDA and at 0 V on transistors, then an in-range
        level that was converted before.
      - Own rows overrange_high, overrange_low and overrange_recovery at fast_hot.
+   * - H
+     - Slow mode at ff, 1.62 V and 105 C. The n+ junctions on A and the U plates take charge
+       from Cint, so Vo drifts by 0.33 mV/us (0.20 mV/us with the drawn areas) and the last
+       decisions of a 10 us conversion see it 2.5 mV higher. The nine levels give 1.71 LSB.
+     - high
+     - Not mended yet: balance the junctions with p+ in an n-well at VDDA, or draw less n+ on
+       A (doc/notes/slow-mode-a-leakage.rst).
+     - conversion_slow at fast_hot_low_supply in `make crossings` (doc/crossings.rst); pending
+       row slow_mode_a_leakage.
