@@ -93,6 +93,12 @@ loaded by the kit cells that take it in the synthesised netlist. The clock-to-ou
 forms, in a third of the CPU time. The logic's timing over the corners is left to the static
 timing of the flow, which is not built yet.
 
+d_cosim prints "XSPICE time is behind vtime" 5 to 67 times in a nine-level run. In the runs read
+for this (the crossing runs of doc/crossings.rst), Icarus was ahead of ngspice by at most 4.2 ps
+each time, below the 10 ps precision of the Icarus image and small against the 0.3 ns edges of
+the bridges. d_cosim's source prints it when an accepted step ends at or before the time that
+Icarus has already reached, so it is taken as harmless.
+
 ngspice forces trtol = 1 whenever an XSPICE device is present, and the integrator needs that
 tolerance anyway: with the default, Vo of the whole circuit moved 4 to 11 mV. Every testbench
 that integrates charge sets it once in its fixture (benches/adc_fixture.inc,
