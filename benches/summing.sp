@@ -24,9 +24,11 @@ xcore clk track integrate_en compare_en decision vin vrefp vrefn vcm vsum ibias 
 .save v(xcore.out) v(xcore.a) v(xcore.s2) v(xcore.s4) v(xcore.u2) v(xcore.u4) v(xcore.uv2)
 + v(xcore.uv4) v(vcm) v(vsum) v(vddd_source)
 * Convergence, not the time step, limits this figure. At the default reltol it moved by 0.15 mV
-* between 0.2 and 0.05 ns steps, and at 1e-4 by 0.002 mV between 0.2 and 0.1 ns.
+* between 0.2 and 0.05 ns steps, and at 1e-4 by 0.002 mV between 0.2 and 0.1 ns. On the drawn
+* core a 0.5 ns step moved it by 0.001 mV or less against 0.2 ns at tt, slow_cold and fast_hot,
+* and took about a third less time.
 .option reltol=1e-4
-.tran 0.2n {20.5 * period}
+.tran 0.5n {20.5 * period}
 
 .control
 echo "trtol = $trtol"
