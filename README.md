@@ -27,35 +27,46 @@ Vo towards VCM by Vref/4, Vref/8 and so on, while the comparator decides on Vo a
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with junction areas and
-estimated wire loads, no layout yet), simulated in ngspice by `signoff sim` or `signoff run` on
-the configuration signoff/sar_adc.toml. Rows not met yet, and parts not built yet, are listed in
-signoff/pending.
+Every figure below comes from the clean-clone run of `.ci/run` recorded under Run time, that is
+`signoff run` on signoff/sar_adc.toml and signoff/dac_core.toml. In every testbench that holds
+dac_core it is the drawn layout, extracted with its wiring capacitance; the OTA, the comparator,
+phase_gen and the kit cells are their transistor netlists, with estimated wire loads. sar_ctrl is
+its RTL in Icarus except in the current testbench, which runs its synthesised transistors. Rows
+not met yet, and parts not built yet, are listed in signoff/pending.
 
 | Row | Limit | Result | Corner | Run |
 |---|---|---|---|---|
-| conversion_tt: nine levels, fast mode | 1.5 LSB | 0.71 LSB | tt | conversion_fast |
-| conversion_fast | 1.5 LSB | 0.60 LSB at slow_cold, 0.74 LSB at fast_hot | slow_cold, fast_hot | conversion_fast |
-| conversion_slow_hot: nine levels, slow mode at 105 C | 1.5 LSB | 0.71 LSB (tt), 1.11 LSB (ss, 1.62 V), 0.66 LSB (ff, 1.98 V) | tt, ss and ff at 105 C | conversion_slow |
-| offset: mid-scale transition, 20 mismatch samples | 25 mV at 3 sigma | 12.3 mV (mean 0.5 mV, sigma 3.9 mV) | tt | offset |
-| current_fast | 300 uA | 90.5 uA (VDDA 74.7, VDDD 10.8, IBIAS 5.0) | tt | current |
-| current_slow (stretch 25 uA) | 40 uA | 15.4 uA (VDDA 9.4, VDDD 1.1, IBIAS 5.0) | tt | current |
-| settling: 40 ns after a Vref/4 step | 1 mV | 0.08 mV | slow_cold | settling |
-| phase_margin_fast, integrate | 55 deg | 75.1 deg (worst) | all three | stability |
-| phase_margin_slow, integrate | 55 deg | 73.7 deg (worst) | all three | stability |
-| first_step_down, first_step_up (own rows) | 250 mV +/- 10 mV | -249.5 mV, +250.8 mV | slow_cold | settling |
+| conversion_tt: nine levels, fast mode | 1.5 LSB | 0.70 LSB | tt | conversion_fast |
+| conversion_fast | 1.5 LSB | 0.44 LSB at slow_cold, 0.70 LSB at tt, 1.17 LSB at fast_hot | all three | conversion_fast |
+| conversion_slow_hot: nine levels, slow mode at 105 C | 1.5 LSB | 1.06 LSB (tt), 1.00 LSB (ss, 1.62 V), 1.11 LSB (ff, 1.98 V) | all three at 105 C | conversion_slow |
+| offset: mid-scale transition, 20 mismatch samples | 25 mV at 3 sigma | -8.9 to +3.1 mV at mean +/- 3 sigma (samples -7.5 to -0.5 mV) | tt | offset |
+| current_fast | 300 uA | 94.6 uA (VDDA 74.7, VDDD 14.8, IBIAS 5.0) | tt | current |
+| current_slow (stretch 25 uA) | 40 uA | 16.2 uA (VDDA 9.8, VDDD 1.5, IBIAS 5.0) | tt | current |
+| settling: 40 ns after a Vref/4 step | 1 mV | 0.42 mV (last exit from 1 mV at 36.6 ns) | slow_cold | settling |
+| phase_margin_fast, integrate (OTA schematic) | 55 deg | 75.1 deg (worst) | all three | stability |
+| phase_margin_slow, integrate (OTA schematic) | 55 deg | 73.7 deg (worst) | all three | stability |
+| first_step_down, first_step_up (own rows) | 250 mV +/- 10 mV | -248.4 mV, +248.9 mV | slow_cold | settling |
+| summing_residue (own row) | 0.2 mV | -0.181 mV (slow_cold), -0.144 mV (tt), +0.153 mV (fast_hot) per integration | all three | summing |
+| current_code_fast, current_code_slow (own rows, transistor logic) | 136 to 140 | 139, 140 | tt | current |
+| overrange_high, overrange_low, overrange_recovery (own rows) | 255, 0, 1 code | 255, 0, 0 codes | fast_hot | overrange |
+| halving (dac_core, own row) | 0.2 LSB | 0.143 LSB (worst, 0.116 to 0.143) | all three | halving |
+| s_node_spread (dac_core, own row) | 1 % | 0.55 % | one extraction | s_nodes |
 | sndr_model, model_agreement, logic rows | | not built yet (pending) | | |
 
-The whole-circuit testbenches run with ngspice's truncation-error tolerance tightened to
-trtol = 1. With the default, the flip-flops of sar_ctrl missed clock edges at fast_hot
-(doc/notes/logic-stall-fast-hot.rst).
+dac_core is DRC- and LVS-clean in the same run, and its planted fault (S lanes swapped) is caught
+by LVS. current_code_slow sits on its upper bound, 140, one code above the fast-mode code of the
+same run; the cause of that code has not been looked into.
 
-Block figures that no row holds, from the same runs: auto-zero phase margin 58.3 to 69.7 deg
-and flip margin 70.4 to 77.4 deg (stability), OTA crossover 61 to 64 MHz in fast mode, DC gain
-79.9 to 82.4 dB, input-pair tail at 0.49 V at slow_cold (settling). The lowest voltages of A
-and X during the nine-level conversions are 0.16 V and 0.19 V (ss, 105 C, slow mode) or
-more, so no switch on them conducts through its junction. The summing testbench gives the
-residue of each of seven integrations with discharged pairs, which the model will take up.
+Block figures that no row holds, from the same runs: auto-zero phase margin 58.3 deg or more and
+OTA crossover 61 to 64 MHz in fast mode (stability), input-pair tail at 0.49 V at slow_cold
+(settling). The lowest voltages of A and X during the nine-level conversions were 0.196 V and
+0.218 V (slow_cold, fast mode) or more, so no switch on them conducts through its junction.
+
+At the crossings of the specification's ranges (`make crossings`, doc/crossings.rst) every block
+figure holds, and so do the fast-mode nine levels. The slow-mode nine levels at ff, 1.62 V and
+105 C give 1.71 LSB against 1.5: the n+ junctions on A take charge from Cint over the 10 us of a
+slow conversion (doc/notes/slow-mode-a-leakage.rst). That case is listed in signoff/pending, as
+is the extraction's double count of some junction areas.
 
 ## Getting started
 
@@ -68,7 +79,7 @@ make check    # pytest, then signoff run on every configuration in signoff/
 ```
 
 `make demo` synthesises sar_ctrl, compiles its RTL for Icarus, draws and extracts dac_core and
-runs the whole circuit at tt, which takes about 12 CPU-minutes. `make check` is what CI runs
+runs the whole circuit at tt, which takes about 10 CPU-minutes. `make check` is what CI runs
 (.ci/run installs pytest and gdstk first). `make layout` writes build/gds/dac_core.gds, and
 `make crossings` and `make mismatch` repeat the one-off runs recorded in doc/crossings.rst.
 
@@ -144,24 +155,29 @@ doc/switches.rst. Both run ngspice and are not part of CI.
 
 ## Run time
 
-The figures below are the elapsed times of single runs on the 8-core machine with eight runs
-sharing it, one ngspice thread each. One whole-circuit conversion after reset (1.35 us of
-simulated time with a 0.5 ns step) was timed first at each corner: 2.4 minutes at tt (from a
-three-conversion run), 2.5 minutes at slow_cold and 2.4 minutes at fast_hot, which set the time
-steps and limits of the nine-level testbenches.
+Measured once on a clean clone of the commit that these figures come from: `git clone`, then
+`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on the 8-core machine, alone on it.
+signoff runs eight testbench runs at a time, one ngspice thread each. Wall and CPU time are
+/usr/bin/time's elapsed time and its user plus system time of all children. The time of a run
+is from its command file to the last write of its log, with eight runs sharing the machine.
 
 | Bench | Runs in `signoff run` | Time per run |
 |---|---|---|
-| conversion_fast | 3 corners | 27.9 min (tt), 27.2 min (slow_cold), 28.8 min (fast_hot) |
-| conversion_slow | 3 corners at 105 C | 30.2 min (tt), 28.2 min (ss), 31.2 min (ff) |
-| offset | 20 samples at tt | 2.3 to 3.7 min |
-| current | 1 (both modes) | 14.0 min |
-| settling | 1 (slow_cold) | 4.8 min |
-| stability | 3 corners | 0.1 to 0.2 min |
-| summing | not run by `signoff run` (no row) | 1.1 min |
-| planted fault (settling at slow_cold) | 1 | 4.2 min |
+| conversion_fast | 3 corners | 9.9 min (tt), 8.7 min (slow_cold), 8.6 min (fast_hot) |
+| conversion_slow | 3 corners at 105 C | 9.4 min (tt), 8.9 min (ss), 9.6 min (ff) |
+| current | 1 (both modes, transistor logic) | 11.9 min |
+| offset | 20 samples at tt | 1.4 to 2.0 min, 34.0 min in all |
+| overrange | 1 (fast_hot) | 4.6 min |
+| settling | 1 (slow_cold) | 6.2 min |
+| summing | 3 corners | 2.7 to 3.3 min |
+| stability | 3 corners | 0.1 min |
+| planted fault (summing at 3 corners) | 3 | 2.1 to 2.3 min |
+| dac_core: DRC, LVS, extraction, halving at 3 corners, s_nodes, planted fault | | under 0.2 min in all |
 
-The whole `.ci/run` on a clean clone, with the build, pytest and `signoff run` of
-signoff/sar_adc.toml (planted fault included), took 45 minutes of wall time and 250 CPU-minutes on
-the 8-core machine. On a machine with two cores the same runs would take over two hours, past
-the CI limit of 120 minutes, so the run time must come down before CI moves to such a machine.
+The whole `.ci/run` took 24.6 minutes of wall time and 127 CPU-minutes (7586 s user and 53 s
+system), within the plan's 30 minutes and 130 CPU-minutes on 8 cores, and no run took more than
+15 minutes. The margin is thin and the machine's speed varies: the same measurement on the
+commit before, which differs only in the summing testbench's time step (note "Whole-circuit
+runs over their time limit"), took 29.6 minutes and 155 CPU-minutes, with every run about a
+fifth slower. On a machine with two cores the same runs would take at least an hour of wall
+time, within the 120 minutes of CI if its speed matches this machine's.
