@@ -334,6 +334,10 @@ cause. They are diagnoses and attempts, not product runs.
    * - attempt: both, with an ideal clean firing edge at 130 ns
      - 14 43 71 103 129 159 191 219 249
      - 1.89 LSB
+   * - attempt, in the netlist only: off pfet_01v8 diffusions on A (36.6 um of edge) and on U2 and
+       U4 (25.3 um each), their n-well at VDDA
+     - 13 43 71 102 129 159 190 219 248
+     - 1.44 LSB
 
 Cause. In slow mode Vo drifts upwards at 0.33 mV/us during every half clock in which nothing
 switches, at every level, so the last decisions of a conversion see Vo about 2.5 mV higher than
@@ -356,7 +360,12 @@ So the drawn core misses this case too, and the leakage of A has to come down by
 order of magnitude.
 
 Mend, not yet drawn: balance the n+ junctions of A and of the U plates with p+ diffusion in an
-n-well at VDDA, whose reverse current flows the other way (kit diode models at 105 C: 7.5 pA
-for 1 um2 with 4 um of edge on n+ at 0.4 V, 4.6 to 5.3 pA for the same p+ at 1.62 to 1.98 V,
-both independent of the process corner), or draw less n+ on A by sharing the diffusion of
-each switch with its dummy.
+n-well at VDDA, whose reverse current flows the other way, or draw less n+ on A by sharing the
+diffusion of each switch with its dummy. In the kit's models at ff and 105 C, n+ at 0.4 V leaks
+3.5 pA per um2 and 0.74 pA per um of edge, and p+ in an n-well at 1.62 V leaks 0.03 pA per um2
+and 1.14 pA per um of edge (4.6 to 5.3 pA for 1 um2 with 4 um of edge at 1.62 to 1.98 V); tt
+and ss give the same junction currents. The last attempt above adds such p+ edge to the
+extracted netlist, sized against its A and U junctions at this corner: the drift fell to
+0.007 mV/us and the levels gave 1.44 LSB, as with no junctions at all. Drawn, the balance must
+be sized against the drawn areas, and 1.44 LSB leaves only 0.06 LSB to spare, so the slow-mode
+figure at this corner needs more than the leakage mend.

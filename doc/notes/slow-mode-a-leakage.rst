@@ -18,5 +18,7 @@ core has this fault too. The S-node leakage of the switch table is not the cause
 
 Fix, not drawn yet: balance the n+ on A and on the U plates with p+ diffusion in an n-well at
 VDDA, whose reverse current flows the other way, or draw less n+ on A by sharing each switch's
-diffusion with its dummy. The case stays in signoff/pending (slow_mode_a_leakage) until the
-crossing run meets the row.
+diffusion with its dummy. Off pfet_01v8 diffusions added to the extracted netlist (36.6 um of
+edge on A, 25.3 um on each U plate) cut the drift to 0.007 mV/us and gave 1.44 LSB, which meets
+the row with only 0.06 LSB to spare. The case stays in signoff/pending (slow_mode_a_leakage)
+until the crossing run on the drawn mend meets the row.
