@@ -343,11 +343,13 @@ Cause. In slow mode Vo drifts upwards at 0.33 mV/us during every half clock in w
 switches, at every level, so the last decisions of a conversion see Vo about 2.5 mV higher than
 the first. Levels whose last residues fall within that band come out one or two codes high and
 the others do not. The drift is the reverse leakage of the n+ junctions on the island of A: the
-charge it takes from A goes onto Cint, and while a U plate is selected its junctions add to it.
+charge they draw from it is made up through Cint, so Vo moves, and while a U plate is selected
+its junctions add to it.
 With no junction area on A, U2, U4 and X the drift fell to 0.025 mV/us and the nine levels met
 1.5 LSB, though with only 0.06 LSB to spare. The time step, the OTA bias and the comparator's
 timing are not the cause. With a clean firing edge 130 ns into the share half, every decision
-agreed with Vo at the firing instant to within 0.3 mV (checked in the last attempt), and the
+agreed with Vo at the firing instant to within 0.3 mV (checked in the attempt with the clean
+edge), and the
 codes still missed. The RC-delayed edge through buf_1 gave decisions 12 to 20 mV wrong, and the
 comparator's kickback moved Vo by 20 to 30 mV when it fired into the quiet slow-bias OTA.
 
@@ -363,9 +365,9 @@ Mend, not yet drawn: balance the n+ junctions of A and of the U plates with p+ d
 n-well at VDDA, whose reverse current flows the other way, or draw less n+ on A by sharing the
 diffusion of each switch with its dummy. In the kit's models at ff and 105 C, n+ at 0.4 V leaks
 3.5 pA per um2 and 0.74 pA per um of edge, and p+ in an n-well at 1.62 V leaks 0.03 pA per um2
-and 1.14 pA per um of edge (4.6 to 5.3 pA for 1 um2 with 4 um of edge at 1.62 to 1.98 V); tt
-and ss give the same junction currents. The last attempt above adds such p+ edge to the
-extracted netlist, sized against its A and U junctions at this corner: the drift fell to
-0.007 mV/us and the levels gave 1.44 LSB, as with no junctions at all. Drawn, the balance must
-be sized against the drawn areas, and 1.44 LSB leaves only 0.06 LSB to spare, so the slow-mode
-figure at this corner needs more than the leakage mend.
+and 1.14 pA per um of edge (4.6 to 5.3 pA for 1 um2 with 4 um of edge at 1.62 to 1.98 V); tt and
+ss give the same n+ currents, and p+ currents within 0.2 % at 1.62 V and 7 % at 1.98 V. The last
+attempt above adds such p+ edge to the extracted netlist, sized against its A and U junctions at
+this corner: the drift fell to 0.007 mV/us and the levels gave 1.44 LSB, as with no junctions at
+all. Drawn, the balance must be sized against the drawn areas, and 1.44 LSB leaves only 0.06 LSB
+to spare, so the slow-mode figure at this corner needs more than the leakage mend.

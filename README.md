@@ -155,7 +155,7 @@ doc/switches.rst. Both run ngspice and are not part of CI.
 
 ## Run time
 
-Measured once on a clean clone of the commit that these figures come from: `git clone`, then
+Measured on a clean clone of the commit that these figures come from: `git clone`, then
 `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on the 8-core machine, alone on it.
 signoff runs eight testbench runs at a time, one ngspice thread each. Wall and CPU time are
 /usr/bin/time's elapsed time and its user plus system time of all children. The time of a run
@@ -163,21 +163,23 @@ is from its command file to the last write of its log, with eight runs sharing t
 
 | Bench | Runs in `signoff run` | Time per run |
 |---|---|---|
-| conversion_fast | 3 corners | 9.9 min (tt), 8.7 min (slow_cold), 8.6 min (fast_hot) |
-| conversion_slow | 3 corners at 105 C | 9.4 min (tt), 8.9 min (ss), 9.6 min (ff) |
-| current | 1 (both modes, transistor logic) | 11.9 min |
-| offset | 20 samples at tt | 1.4 to 2.0 min, 34.0 min in all |
-| overrange | 1 (fast_hot) | 4.6 min |
-| settling | 1 (slow_cold) | 6.2 min |
-| summing | 3 corners | 2.7 to 3.3 min |
-| stability | 3 corners | 0.1 min |
-| planted fault (summing at 3 corners) | 3 | 2.1 to 2.3 min |
+| conversion_fast | 3 corners | 10.0 min (tt), 8.7 min (slow_cold), 9.1 min (fast_hot) |
+| conversion_slow | 3 corners at 105 C | 10.3 min (tt), 9.0 min (ss), 9.7 min (ff) |
+| current | 1 (both modes, transistor logic) | 12.9 min |
+| offset | 20 samples at tt | 1.4 to 2.2 min, 36.4 min in all |
+| overrange | 1 (fast_hot) | 4.7 min |
+| settling | 1 (slow_cold) | 6.6 min |
+| summing | 3 corners | 3.0 to 3.4 min |
+| stability | 3 corners | 0.1 to 0.2 min |
+| planted fault (summing at 3 corners) | 3 | 2.2 to 2.4 min |
 | dac_core: DRC, LVS, extraction, halving at 3 corners, s_nodes, planted fault | | under 0.2 min in all |
 
-The whole `.ci/run` took 24.6 minutes of wall time and 127 CPU-minutes (7586 s user and 53 s
-system), within the plan's 30 minutes and 130 CPU-minutes on 8 cores, and no run took more than
-15 minutes. The margin is thin and the machine's speed varies: the same measurement on the
-commit before, which differs only in the summing testbench's time step (note "Whole-circuit
-runs over their time limit"), took 29.6 minutes and 155 CPU-minutes, with every run about a
-fifth slower. On a machine with two cores the same runs would take at least an hour of wall
-time, within the 120 minutes of CI if its speed matches this machine's.
+The whole `.ci/run` took 25.9 minutes of wall time and 133 CPU-minutes (7938 s user and 55 s
+system). No run took more than 15 minutes and the wall time is within the plan's 30 minutes, but
+the CPU time is over the plan's 130 CPU-minutes (pending row ci_cpu_budget). The same
+measurement varies from run to run on this machine: on the commit before, which differs from
+this one in documents only, it took 24.6 minutes and 127 CPU-minutes, and on the one before
+that, whose summing testbench ran at a 0.2 ns step, 29.6 minutes and 155 CPU-minutes (note
+"Whole-circuit runs over their time limit"). On a machine with two cores the same runs would
+take at least an hour of wall time, within the 120 minutes of CI if its speed matches this
+machine's.
