@@ -177,9 +177,9 @@ is from its command file to the last write of its log, with eight runs sharing t
 The whole `.ci/run` took 25.9 minutes of wall time and 133 CPU-minutes (7938 s user and 55 s
 system). No run took more than 15 minutes and the wall time is within the plan's 30 minutes, but
 the CPU time is over the plan's 130 CPU-minutes (pending row ci_cpu_budget). The same
-measurement varies from run to run on this machine: on the commit before, which differs from
-this one in documents only, it took 24.6 minutes and 127 CPU-minutes, and on the one before
-that, whose summing testbench ran at a 0.2 ns step, 29.6 minutes and 155 CPU-minutes (note
-"Whole-circuit runs over their time limit"). On a machine with two cores the same runs would
-take at least an hour of wall time, within the 120 minutes of CI if its speed matches this
-machine's.
+measurement varies from run to run on this machine. On two commits that differ from this one
+in documents only it took 24.6 minutes and 127 CPU-minutes, and 24.0 minutes and 126
+CPU-minutes. On the commit whose summing testbench still ran at a 0.2 ns step it took 29.6
+minutes and 155 CPU-minutes (note "Whole-circuit runs over their time limit"). On a machine with
+two cores the same runs would take at least an hour of wall time, within the 120 minutes of CI
+if its speed matches this machine's.
