@@ -155,31 +155,32 @@ doc/switches.rst. Both run ngspice and are not part of CI.
 
 ## Run time
 
-Measured on a clean clone of the commit that these figures come from: `git clone`, then
+Measured on a clean clone of main with a copy of shared/ beside it: `git clone`, then
 `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on the 8-core machine, alone on it.
+The run below is of commit e4ebb57, which differs from this README's commit in the README only.
 signoff runs eight testbench runs at a time, one ngspice thread each. Wall and CPU time are
 /usr/bin/time's elapsed time and its user plus system time of all children. The time of a run
 is from its command file to the last write of its log, with eight runs sharing the machine.
 
 | Bench | Runs in `signoff run` | Time per run |
 |---|---|---|
-| conversion_fast | 3 corners | 10.0 min (tt), 8.7 min (slow_cold), 9.1 min (fast_hot) |
-| conversion_slow | 3 corners at 105 C | 10.3 min (tt), 9.0 min (ss), 9.7 min (ff) |
-| current | 1 (both modes, transistor logic) | 12.9 min |
-| offset | 20 samples at tt | 1.4 to 2.2 min, 36.4 min in all |
-| overrange | 1 (fast_hot) | 4.7 min |
-| settling | 1 (slow_cold) | 6.6 min |
-| summing | 3 corners | 3.0 to 3.4 min |
-| stability | 3 corners | 0.1 to 0.2 min |
-| planted fault (summing at 3 corners) | 3 | 2.2 to 2.4 min |
+| conversion_fast | 3 corners | 12.2 min (tt), 11.2 min (slow_cold), 11.2 min (fast_hot) |
+| conversion_slow | 3 corners at 105 C | 11.8 min (tt), 11.6 min (ss), 12.3 min (ff) |
+| current | 1 (both modes, transistor logic) | 12.1 min |
+| offset | 20 samples at tt | 1.9 to 2.3 min, 41.0 min in all |
+| overrange | 1 (fast_hot) | 4.2 min |
+| settling | 1 (slow_cold) | 6.4 min |
+| summing | 3 corners | 2.6 to 2.9 min |
+| stability | 3 corners | 0.1 min |
+| planted fault (summing at 3 corners) | 3 | 2.1 to 2.3 min |
 | dac_core: DRC, LVS, extraction, halving at 3 corners, s_nodes, planted fault | | under 0.2 min in all |
 
-The whole `.ci/run` took 25.9 minutes of wall time and 133 CPU-minutes (7938 s user and 55 s
-system). No run took more than 15 minutes and the wall time is within the plan's 30 minutes, but
-the CPU time is over the plan's 130 CPU-minutes (pending row ci_cpu_budget). The same
-measurement varies from run to run on this machine. On two commits that differ from this one
-in documents only it took 24.6 minutes and 127 CPU-minutes, and 24.0 minutes and 126
-CPU-minutes. On the commit whose summing testbench still ran at a 0.2 ns step it took 29.6
-minutes and 155 CPU-minutes (note "Whole-circuit runs over their time limit"). On a machine with
-two cores the same runs would take at least an hour of wall time, within the 120 minutes of CI
-if its speed matches this machine's.
+The whole `.ci/run` took 27.6 minutes of wall time and 148 CPU-minutes (8793 s user and 59 s
+system). No run took more than 15 minutes and the wall time is within the plan's 30 minutes on 8
+cores, but the CPU time is over the plan's 130 CPU-minutes (pending row ci_cpu_budget). The
+budget is meant for a machine that may have only 2 cores: there the same 148 CPU-minutes need
+at least 74 minutes of wall time if its cores match this machine's, within CI's 120 minutes but
+with less room than the budget leaves. The measurement varies from run to run here: four other
+clean-clone runs of commits that differ in documents or the summing step took 126, 127, 133 and
+155 CPU-minutes (24.0 to 29.6 minutes of wall time; note "Whole-circuit runs over their time
+limit").
