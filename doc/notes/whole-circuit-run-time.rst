@@ -36,5 +36,52 @@ against the settings in use, each on a copy of the same run's deck, one ngspice 
      - row figure within 0.001 mV and each integration's residue within 0.005 mV at tt, slow_cold
        and fast_hot, about a third less time
      - yes
+   * - offset sample 1, bypass of converged devices (bypass=1)
+     - 20 % less CPU time; Vo at the D7 decisions moved by up to 0.21 mV and one time point did
+       not converge
+     - no
+
+The CI runs after that still took 126 to 155 CPU-minutes. Most of a whole-circuit run goes into
+evaluating its transistors at each time point, about 790 in the RTL form, and about 640 of them
+are kit cells (404 in phase_gen, 224 in the loads and buffers around the RTL). About 85 % of the time points fall in
+the 10 ns after each clock edge, where the logic switches, so the maximum step hardly matters
+outside slow mode and the settling testbench. Eight runs at once also take about 1.6 times the
+CPU time of one run alone on this machine (copies of one offset sample took 58 s alone and 95 s
+each with eight at once).
+
+ngspice's floor on the charge tolerance (chgtol, 1e-14 C by default) sets the truncation-error
+tolerance of the kit cells' small node charges. Raising it was tried on conversion_fast at tt and
+fast_hot, this time against a tight reference run (reltol 2e-4, chgtol 2e-15, 1 ns maximum step),
+with Vo compared at the end of every half clock after the two dropped conversions:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 25 25
+
+   * - Setting
+     - CPU time, tt alone
+     - tt against the reference
+     - fast_hot against the reference
+   * - reference
+     - 2000 s
+     - codes 129 12 247 42 217 71 188 101 159
+     - codes 131 14 248 43 219 72 190 102 159
+   * - settings in use (chgtol 1e-14)
+     - 770 s
+     - level 186 gives 189, Vo within 0.28 mV
+     - same codes, Vo within 0.16 mV
+   * - chgtol 3e-14
+     - 516 s
+     - same codes, Vo within 0.49 mV
+     - level 12 gives 13, Vo apart by 6.6 mV after it
+   * - chgtol 5e-14
+     - 423 s
+     - levels 12, 186 and 215 move, Vo apart by 5.3 mV
+     - levels 12, 244, 70 and 99 move
+
+None of them was kept, because each moves a code at one of the two corners. The settings in use
+miss the reference by one code at tt as well: level 186 sits within a fraction of a millivolt of
+a decision there, and its row figure is 0.70 LSB against 0.73 LSB for the reference. The CPU
+budget stays open (pending row ci_cpu_budget).
 
 The run-time table of the README gives the CI run that followed.
