@@ -5,7 +5,7 @@ PYTHON ?= python3
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all logic cosim layout tables switches demo crossings mismatch check test signoff clean
+.PHONY: all logic cosim layout tables switches demo crossings mismatch long_reset check test signoff clean
 
 all: logic cosim layout
 
@@ -40,8 +40,8 @@ tables:
 switches:
 	$(PYTHON) sar/switches.py
 
-# One-off runs at the crossings of the specification's ranges and under mismatch, recorded in
-# doc/crossings.rst
+# One-off runs at the crossings of the specification's ranges, under mismatch and after a long
+# reset, recorded in doc/crossings.rst
 ONEOFF := signoff/oneoff/sar_adc_oneoff.toml
 CROSSING_CORNERS := slow_cold,fast_hot_low_supply,fast_devices_slow_passives,slow_devices_fast_passives
 
@@ -57,6 +57,9 @@ crossings: all
 
 mismatch: all
 	signoff sim $(ONEOFF) conversion_fast --corner tt --samples 4 --out build/mismatch
+
+long_reset: all
+	signoff sim $(ONEOFF) long_reset --corner fast_hot,fast_hot_low_supply --out build/long_reset
 
 demo: logic cosim
 	signoff sim signoff/sar_adc.toml conversion_fast --corner tt

@@ -7,8 +7,7 @@ combinations that pull against each other, so each block's shortest testbench wa
 those crossings before the corners were taken as closed. The corners are defined in
 signoff/oneoff/sar_adc_oneoff.toml, and `make crossings` runs them all. Every figure below comes
 from `signoff sim` on that configuration. dac_core is its drawn and extracted layout in every
-testbench that holds it, with the leakage balance of A except where a run says otherwise. The
-stability testbench holds the OTA alone, as a schematic. The
+testbench that holds it; the stability testbench holds the OTA alone, as a schematic. The
 whole-circuit testbenches run sar_ctrl as its RTL (README, on how the testbenches simulate the
 logic).
 
@@ -53,10 +52,9 @@ logic).
      - low
      - slow transistors against fast passives
 
-Summary: every block figure and the fast-mode nine levels hold at every crossing, on the drawn
-core with the leakage balance of A, and so do the slow-mode nine levels at ff, 1.62 V and 105 C.
-Those are the closest, 1.44 LSB against 1.5 LSB, and they miss once the extraction's double count
-of junction areas is undone (last section).
+Summary: every block figure holds at every crossing. The fast-mode nine levels hold at every
+crossing. The slow-mode nine levels miss at ff, 1.62 V and 105 C (1.71 LSB against 1.5 LSB);
+that case is listed in signoff/pending and explained in the last section.
 
 Stability
 ---------
@@ -130,44 +128,44 @@ a 1 mV band (row settling, 1 mV), the first steps (own rows first_step_down and 
      - First steps
      - Tail headroom
    * - slow_cold
-     - 0.41 mV
+     - 0.42 mV
      - 36.6 ns
-     - -248.5 / +248.9 mV
+     - -248.4 / +248.9 mV
      - 0.49 V
    * - fast_hot
-     - 0.20 mV
-     - 20.1 ns
-     - -247.2 / +248.1 mV
-     - 1.17 V
+     - 0.38 mV
+     - 19.7 ns
+     - -246.8 / +248.5 mV
+     - 1.18 V
    * - fast_hot_low_supply
-     - 0.25 mV
-     - 22.2 ns
-     - -247.5 / +248.5 mV
+     - 0.42 mV
+     - 21.6 ns
+     - -247.1 / +248.9 mV
      - 0.86 V
    * - slow_hot
-     - 0.23 mV
-     - 24.4 ns
-     - -248.4 / +248.8 mV
+     - 0.35 mV
+     - 23.7 ns
+     - -248.1 / +249.1 mV
      - 0.71 V
    * - fast_devices_slow_passives
-     - 0.11 mV
+     - 0.08 mV
      - 22.8 ns
-     - -247.8 / +248.5 mV
+     - -247.7 / +248.6 mV
      - 0.95 V
    * - slow_devices_fast_passives
-     - 0.21 mV
-     - 21.2 ns
-     - -248.0 / +248.4 mV
+     - 0.38 mV
+     - 20.6 ns
+     - -247.6 / +248.7 mV
      - 0.71 V
 
-The slow_cold error grew from 0.09 mV to 0.41 mV when the S2 reset was narrowed from W of 4 to
+The slow_cold error grew from 0.09 mV to 0.42 mV when the S2 reset was narrowed from W of 4 to
 3 (comment in spice/dac_core.spice): its last exit from the 1 mV band is now 36.6 ns, 3.4 ns
 inside the 40 ns of the row.
 
 In slow mode the bias is an eighth and the clock a tenth, so the slow-bias settling testbench
 (settling_slow) reads the error 400 ns after the step. At slow_hot (ss, 1.62 V, 105 C, the corner
-where the fixed bias gives the least gm) the error was 0.10 mV and the last exit from the 1 mV
-band came 161 ns after the step.
+where the fixed bias gives the least gm) the error was 0.27 mV and the last exit from the 1 mV
+band came 159 ns after the step.
 
 Summing node and halving
 ------------------------
@@ -182,20 +180,20 @@ Summing testbench (own row summing_residue, 0.2 mV per integration) and halving 
      - Summing residue
      - Halving, S1-S2 / S3-S4
    * - slow_cold
-     - -0.188 mV
+     - -0.181 mV
      - 0.143 / 0.029 LSB
    * - fast_hot_low_supply
-     - +0.103 mV
+     - +0.138 mV
      - 0.166 / 0.100 LSB
    * - fast_devices_slow_passives
-     - -0.019 mV
+     - -0.018 mV
      - 0.066 / 0.133 LSB
    * - slow_devices_fast_passives
-     - -0.190 mV
+     - -0.180 mV
      - 0.076 / 0.079 LSB
 
-Both hold everywhere. The residue at slow_cold and slow_devices_fast_passives uses 94 and 95 %
-of its limit.
+Both hold everywhere. The residue at slow_cold and slow_devices_fast_passives uses 90 % of its
+limit.
 
 Whole circuit, fast mode
 ------------------------
@@ -216,23 +214,23 @@ voltages of A and X.
    * - slow_cold
      - 13 42 71 100 129 159 188 217 246
      - 0.44 LSB
-     - 0.205 V
-     - 0.226 V
+     - 0.196 V
+     - 0.218 V
    * - fast_hot_low_supply
      - 13 43 71 101 129 159 190 219 247
      - 1.22 LSB
-     - 0.215 V
-     - 0.243 V
+     - 0.207 V
+     - 0.236 V
    * - fast_devices_slow_passives
      - 13 42 71 101 129 159 189 218 247
      - 0.89 LSB
-     - 0.219 V
-     - 0.236 V
+     - 0.211 V
+     - 0.230 V
    * - slow_devices_fast_passives
-     - 13 42 71 101 129 159 189 218 247
-     - 0.89 LSB
-     - 0.216 V
-     - 0.242 V
+     - 13 43 71 101 129 159 189 218 247
+     - 1.00 LSB
+     - 0.207 V
+     - 0.235 V
 
 The fast_hot_low_supply figure, 1.22 LSB, is the weakest of the fast-mode runs.
 
@@ -252,13 +250,13 @@ top_of_range converts VIN at 1.40 V and at 1.45 V in slow mode after two dropped
    * - fast_hot
      - 255
      - 255
-     - 0.187 V
-     - 0.212 V
+     - 0.178 V
+     - 0.204 V
    * - fast_hot_low_supply
      - 255
      - 255
-     - 0.187 V
-     - 0.214 V
+     - 0.177 V
+     - 0.206 V
 
 A stays 0.18 V above ground, so no junction on A or X conducts at the top of the span.
 
@@ -297,16 +295,13 @@ Every sample holds 1.5 LSB with at least 0.61 LSB to spare.
 Whole circuit, slow mode at ff, 1.62 V and 105 C
 ------------------------------------------------
 
-conversion_slow at fast_hot_low_supply gave codes 13 43 71 102 129 159 190 219 248, an error of
-1.44 LSB against 1.5 LSB (worst at the level of code 186), with A no lower than 0.223 V and X no
-lower than 0.245 V. On the core before the balance of A was drawn, the same run gave 1.71 LSB.
-The cause, a drift of Vo from the junction leakage on the island of A, and the mend are described
-in doc/notes/slow-mode-a-leakage.rst.
+conversion_slow at fast_hot_low_supply gave codes 15 43 73 103 131 159 191 219 249, an error of
+1.71 LSB against 1.5 LSB (worst at the level of code 157), with A no lower than 0.214 V and X no
+lower than 0.238 V. The same corner in fast mode gave 1.22 LSB. The miss is listed in
+signoff/pending (slow_mode_a_leakage) and stays there until it is mended.
 
-The runs below were made by hand on copies of the crossing run's deck, to find the cause and to
-check the mend. They are diagnoses and attempts, not product runs. "Drawn areas" means that every
-joined-terminal device on the named nodes gets its own drawn source and drain area instead of the
-node total that the extraction gives it (pending row extraction_dummy_areas).
+The runs below were made on copies of that run's deck, or with a drawn balance of A that was not
+kept, to find the cause and to try mends. They are diagnoses and attempts, not product runs.
 
 .. list-table::
    :header-rows: 1
@@ -315,19 +310,19 @@ node total that the extraction gives it (pending row extraction_dummy_areas).
    * - Run
      - Codes
      - Error
-   * - core before the balance: slow mode as built
+   * - slow mode as built (the crossing run)
      - 15 43 73 103 131 159 191 219 249
      - 1.71 LSB
    * - the same with a 2 ns maximum time step instead of 10 ns
      - 15 43 73 103 131 159 191 219 249
      - 1.71 LSB
-   * - the same with the fast OTA bias and the slow clock
+   * - fast OTA bias with the slow clock
      - 14 43 71 102 129 159 191 219 249
      - 1.78 LSB
-   * - the same with drawn areas on every node
+   * - junction areas of dac_core's shorted dummies set to their drawn size (see below)
      - 15 43 73 103 131 159 191 219 249
      - 1.71 LSB
-   * - the same with no junction area on A, U2, U4 and X
+   * - no junction area on A, U2, U4 and X
      - 13 43 71 102 129 159 190 219 248
      - 1.44 LSB
    * - attempt: comparator fired 128 ns into the share half through an RC delay and buf_1
@@ -343,26 +338,30 @@ node total that the extraction gives it (pending row extraction_dummy_areas).
        U4 (25.3 um each), their n-well at VDDA
      - 13 43 71 102 129 159 190 219 248
      - 1.44 LSB
-   * - drawn core with the balance of A: the crossing run
+   * - attempt, drawn: five off pfets on A in an n-well at VDDA (the second form of the note)
      - 13 43 71 102 129 159 190 219 248
      - 1.44 LSB
-   * - the same with drawn areas on A, U2 and U4
+   * - the same, drawn areas on A, U2 and U4
      - 13 43 71 102 129 159 190 219 248
      - 1.44 LSB
-   * - the same with drawn areas on every other node
+   * - the same, drawn areas on every other node
      - 14 43 72 103 130 159 191 219 249
      - 1.48 LSB
-   * - the same with drawn areas on every node
+   * - the same, drawn areas on every node
      - 14 43 72 103 129 159 191 219 249
      - 2.00 LSB
-   * - conversion_fast at this corner with drawn areas on every node (1.22 LSB as extracted)
-     - 13 43 71 102 129 159 190 219 247
-     - 1.33 LSB
+   * - the same core, conversion_slow at fast_hot (ff, 1.98 V, 105 C, a sign-off corner)
+     - 14 43 73 103 131 159 191 219 249
+     - 1.67 LSB
+   * - conversion_slow at fast_hot on the core as built, from the same deck
+     - 15 45 73 103 131 161 191 221 249
+     - 1.11 LSB
 
-With the drawn areas on A and the U plates the balance holds. The median drift of Vo is then
-0.004 mV/us, and the codes are those of the island with no junctions at all. With the drawn areas
-on every node the drift stays as small, but the slow-mode levels miss by 0.5 LSB and fast mode
-loses 0.11 LSB. Fast mode hardly sees leakage, so it is the junction capacitance of the other
-nodes, which the extraction overstates, that moves the levels whose residues lie near a
-decision. That case is held in the pending row extraction_dummy_areas until the extraction
-counts each area once.
+"Drawn areas" means that every joined-terminal device on the named nodes has its own drawn source
+and drain area instead of the node total that the extraction gives one of them (pending row
+extraction_dummy_areas). The cause of the miss, the balance that was drawn and why it was not
+kept are described in doc/notes/slow-mode-a-leakage.rst. In short, the junctions on A leak
+charge out of Cint and Vo drifts by 0.33 mV/us. Balancing them brings this crossing to 1.44 LSB,
+but the sign-off corner at 1.98 V then misses at 1.67 LSB, because the drift had been hiding an
+error of the slow mode at 105 C whose cause is not found yet. The case stays in signoff/pending
+(slow_mode_a_leakage).

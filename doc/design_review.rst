@@ -224,8 +224,8 @@ continue the numbering of the plan's review with letters.
        from Cint, so Vo drifts by 0.33 mV/us (0.20 mV/us with the drawn areas) and the last
        decisions of a 10 us conversion see it 2.5 mV higher. The nine levels give 1.71 LSB.
      - high
-     - Five off pfets on A in an n-well at VDDA leak into the island as much as its n+ leaks out,
-       averaged over a slow clock (doc/notes/slow-mode-a-leakage.rst). The nine levels give
-       1.44 LSB on the drawn core.
-     - conversion_slow at fast_hot_low_supply in `make crossings` (doc/crossings.rst), and the
-       copies of that deck with drawn junction areas recorded there.
+     - Not mended yet. A drawn balance of p+ on A brought this case to 1.44 LSB but the slow
+       mode at ff, 1.98 V, 105 C to 1.67 LSB, so it was not kept; the slow mode at 105 C has an
+       error of its own to find first (doc/notes/slow-mode-a-leakage.rst).
+     - conversion_slow at fast_hot_low_supply in `make crossings` (doc/crossings.rst); pending
+       row slow_mode_a_leakage.

@@ -256,37 +256,6 @@ def implants_and_taps(row, west, east, tap_y):
             max(x1, east) + 0.18, max(y1, tap_y + 0.45) + 0.18)
 
 
-# n-tap of a pfet island: its spacing from the last pfet's diffusion, and its width
-WELL_TAP_SPACE = 0.27
-WELL_TAP_WIDTH = 0.45
-
-
-def pfet_island(boxes, edge, direction, base):
-    """n-well, PSDM and n-tap of a pfet island in the north row. edge is the diffusion edge on
-    the tap side and direction points to the tap. Returns the tap's stub and the PSDM edge."""
-    near = edge + direction * WELL_TAP_SPACE
-    x0, x1 = sorted((near, near + direction * WELL_TAP_WIDTH))
-    low = base - max(b[3] - b[1] for b in boxes)
-    box(TAP, x0, low, x1, base)
-    count = max(1, int((base - low - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
-    first = low + (base - low - (count - 1) * 0.34 - 0.17) / 2 + 0.085
-    centres = [snap(first + 0.34 * index) for index in range(count)]
-    x = (x0 + x1) / 2
-    for y in centres:
-        square(LICON, x, y, 0.085)
-    box(LI, x - 0.085, centres[0] - 0.185, x + 0.085, centres[-1] + 0.185)
-    square(MCON, x, centres[-1], 0.085)
-
-    # PSDM meets the NSDM of the tap and the NMOS devices halfway between diffusion and tap
-    border = edge + direction * 0.135
-    west = min(min(b[0] for b in boxes) - 0.125, border)
-    east = max(max(b[2] for b in boxes) + 0.125, border)
-    box(PSDM, west, low - 0.125, east, base + 0.125)
-    box(NWELL, min(min(b[0] for b in boxes), x0) - 0.18, low - 0.18,
-        max(max(b[2] for b in boxes), x1) + 0.18, base + 0.18)
-    return (x, centres[-1] - 0.145, "VDDA"), border
-
-
 QUIET = ("VSS", "VDDA", "VCM", "VSUM", "VREFP", "VREFN")
 SIGNALS = ("A", "X", "B", "T", "F", "U2", "U4", "OUT", "VIN")
 
@@ -425,10 +394,6 @@ NORTH_WEST = [("Xselect4v", "VSUM"), ("Xselect4vd", "U4"), ("Xselect4ud", "U4"),
               ("Xzerox", "X"), ("Xrefreshb", "B"), ("Xrefreshbd", "B")]
 NORTH_EAST = [("Xselect2v", "U2"), ("Xselect2vd", "U2"), ("Xselect2ud", "U2"), ("Xselect2a", "A"),
               ("Xselect2ad", "A")]
-# The balance pfets of A share one n-well island in the middle of the row, where the A bus runs
-# already and no U bus does. Their ends join on one met1 strap with a single drop, because each
-# drop of its own added wiring to A and the buses it crosses.
-NORTH_BALANCE = [(f"Xbalance{index}", "A") for index in range(1, 6)]
 NORTH_DOWN = ("A", "X", "B", "U2", "U4")
 # buses from the array upwards. X is the lowest, so its Caz risers cross no other bus and only
 # the one X drop crosses the others.
@@ -606,9 +571,9 @@ def main(out):
         bundle_top[(side, net)] = max(bundle_top.get((side, net), y), y)
         return bundles[side][net]
 
-    # risers beyond the bundles: U plates and VSUM up to the switch row, and the phases, VSS and
-    # VDDA that the switch row shares with the channel below
-    west_up = ["U4", "VSS", "VSUM", "VSS", "AZ", "AZ_B", "RF", "RF_B", "VSS", "VDDA"]
+    # risers beyond the bundles: U plates and VSUM up to the switch row, and the phases and VSS
+    # that the switch row shares with the channel below
+    west_up = ["U4", "VSS", "VSUM", "VSS", "AZ", "AZ_B", "RF", "RF_B", "VSS"]
     east_up = ["U2", "VSS", "VSUM"]
     risers = {"w": [(net, array_west - 1.2 - len(west_nets) * TRACK_PITCH - i * SPARSE_PITCH)
                     for i, net in enumerate(west_up)],
@@ -658,33 +623,17 @@ def main(out):
     # The ptap strip lies between the buses and the row, within reach of every device, and
     # carries no met1 except at its west end, so the drops pass over it.
     north_tap = bus_y[NORTH_BUSES[-1]] + 0.5
-    north_base = north_tap + 0.45 + 0.7 + widest(NORTH_WEST, NORTH_EAST, NORTH_BALANCE)
+    north_base = north_tap + 0.45 + 0.7 + widest(NORTH_WEST, NORTH_EAST)
     north = Row(north_base, +1, "n", down=NORTH_DOWN)
-    west_end = north.run(NORTH_WEST, riser_x[("w", "U4")] + 1.0, +1)
-    east_end = north.run(NORTH_EAST, riser_x[("e", "U2")] - 1.0, -1)
-
-    # balance island, centred in the gap between the groups
-    island_length = sum(device_length(name) + DEVICE_GAP for name, _ in NORTH_BALANCE) \
-        + WELL_TAP_SPACE + WELL_TAP_WIDTH - DEVICE_GAP
-    placed_before, drops_before = len(north.boxes), len(north.drops)
-    edge = north.run(NORTH_BALANCE, snap((west_end + east_end - island_length) / 2), +1) - DEVICE_GAP
-    island = north.boxes[placed_before:]
-    tap_stub, border = pfet_island(island, edge, +1, north_base)
-    north.stubs.append(tap_stub)
-    island_drops = north.drops[drops_before:]
-    del north.drops[drops_before:]
-    strap_y = island_drops[0][1] - 0.145
-    box(MET1, min(x for x, _, _ in island_drops) - 0.16, strap_y - 0.145,
-        max(x for x, _, _ in island_drops) + 0.16, strap_y + 0.145)
-    north.drops.append(island_drops[len(island_drops) // 2])
-    phases = sorted({net for _, _, net in north.stubs} - {"VSUM", "VDDA"})
+    north.run(NORTH_WEST, riser_x[("w", "U4")] + 1.0, +1)
+    north.run(NORTH_EAST, riser_x[("e", "U2")] - 1.0, -1)
+    phases = sorted({net for _, _, net in north.stubs} - {"VSUM"})
     # a guard under the phases keeps the lowest phase track off the A and U contacts
-    channel_nets = ["VSS_guard"] + phases + ["VSUM", "VSS", "VDDA"]
+    channel_nets = ["VSS_guard"] + phases + ["VSUM", "VSS"]
     first = north_base + 0.35 + 0.185 + 0.3
     north_channel = Tracks({net: first + i * TRACK_PITCH for i, net in enumerate(channel_nets)})
     x0, y0, x1, y1 = north.extent()
-    box(NSDM, x0 - 0.125, y0 - 0.125, min(b[0] for b in island) - 0.125, y1 + 0.125)
-    box(NSDM, border, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    box(NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     west, east = x0 - 1.0, x1 + 1.0
     box(TAP, west, north_tap, east, north_tap + 0.45)
     box(PSDM, west - 0.125, north_tap - 0.125, east + 0.125, north_tap + 0.575)
@@ -904,7 +853,7 @@ def main(out):
 
     # ports
     for net in PORTS:
-        if net in bus_y or net in north_channel.y and net not in ("VSS", "VDDA"):
+        if net in bus_y or net in north_channel.y and net != "VSS":
             tracks = buses if net in bus_y else north_channel
             low, _ = tracks.reach[net]
             label(MET2, net, low + 0.1, tracks.y[net])

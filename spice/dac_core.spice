@@ -129,19 +129,6 @@ Xselect4ud U4 UA4_B U4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 Xselect4v U4 UV4 VSUM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xselect4vd U4 UV4_B U4 VSS sky130_fd_pr__nfet_01v8 w=0.525 l=0.15 ad=0.1523 as=0.1523 pd=1.63 ps=1.63
 
-* leakage balance of A
-* In slow mode the n+ ends of the NMOS switches leak charge from the island of A to the
-* substrate, and Vo drifts. These off pfets put p+ on A, in an n-well at VDDA, whose reverse
-* current flows back in. At ff, 1.62 V and 105 C with A at 0.4 V, the drawn n+ leaks 32.0 pA from
-* A and 22.4 pA from the selected U plate, which joins the island for about half of every slow
-* clock, so 43.2 pA on average. The five pfets give 41.4 pA (ngspice op on the kit models; the
-* same within 0.2 % at tt and ss, and 48 pA at 1.98 V).
-Xbalance1 A VDDA A VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xbalance2 A VDDA A VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xbalance3 A VDDA A VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xbalance4 A VDDA A VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xbalance5 A VDDA A VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
 * input gate
 * 4 um keeps the sampling time constant with the 1 kohm source near 2 ns.
 Xinputn VIN SMP F VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58

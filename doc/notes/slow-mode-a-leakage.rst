@@ -12,28 +12,33 @@ island. That charge is made up through Cint. With those junction areas set to ze
 the deck, the drift fell to 0.025 mV/us and the levels met 1.5 LSB. A 2 ns step, the fast bias
 and a later comparator firing did not help (doc/crossings.rst has each run).
 
-Fix. Five off pfet_01v8 (0.84/0.15) sit on A in an n-well at VDDA, gate at VDDA. Their p+
-junctions leak into A while the n+ leaks out. At ff, 1.62 V and 105 C the drawn n+ leaks 32.0 pA
-from A and 22.4 pA from the selected U plate. A U plate is on the island for about half of every
-slow clock, so the island loses 43.2 pA on average, against 41.4 pA from the five pfets. The U
-plates get no balance of their own, so Vo still moves a little within each clock, up while a U
-plate is on A and down in the other half. The kit gives the same n+ and p+ currents at tt and
-ss. At 1.98 V the pfets give 48 pA, so the high supply is over-balanced by about a tenth.
+Balance tried. At ff, 1.62 V and 105 C with A at 0.4 V the drawn n+ leaks 32.0 pA from A and
+22.4 pA from the selected U plate, which is on the island for about half of every slow clock.
+An off pfet_01v8 (0.84/0.15) on the node, in an n-well at VDDA with its gate at VDDA, leaks
+8.3 pA back in (9.6 pA at 1.98 V, the same within 0.2 % at tt and ss). Two drawn forms were tried,
+each DRC- and LVS-clean with the halving row met:
 
-The crossing on the drawn core gave 1.44 LSB, the same codes as with no junctions on the island.
+1. Five pfets on A and three on each U plate, in two n-well islands at the ends of the switch row
+   above the array. The U groups moved 9.7 um inwards to make room, so the U buses grew (U2 13.8
+   to 17.7 fF, U4 13.5 to 16.9 fF), and eight more drops crossed them to A (A 37.7 to 45.1 fF).
+   The summing residue reached +0.256 mV at fast_hot, against the 0.2 mV row. The same pfets
+   added to the previous extraction, without the new wiring, moved it by less than 0.01 mV.
+2. Five pfets on A alone (41.4 pA against the island's 43.2 pA on average), in one island in the
+   middle of the row, joined by one strap with a single drop to A. The U buses kept their
+   length, A grew to 40.4 fF, and the summing residue stayed within the row (-0.188, -0.149 and
+   +0.121 mV at slow_cold, tt and fast_hot). The median drift fell to 0.07 mV/us at 1.62 V and
+   0.01 mV/us at 1.98 V. The crossing at 1.62 V gave 1.44 LSB. But conversion_slow at ff, 1.98 V, 105 C, a sign-off corner, went from
+   1.11 to 1.67 LSB, against the 1.5 LSB row.
+
+Neither form was kept, and the core is as it was before them. The second form shows that the
+slow mode at 105 C has an error of its own, 1.44 LSB at 1.62 V and 1.67 LSB at 1.98 V, once the
+drift is gone. Without the balance the same run at 1.98 V drifts by 0.34 mV/us and gives
+1.11 LSB, so at that corner the drift happens to bend the levels back towards the line. The
+balance has to wait until that error is found and mended. Fast mode at ff, 1.98 V, 105 C gave
+1.17 LSB on both cores, and on the balanced core its codes differ from the slow-mode ones by one
+code at four levels, so the error is small in volts and lies near several decisions at once.
+
 The extracted netlist counts junction areas twice on nodes with joined-terminal dummies (pending
-row extraction_dummy_areas), n+ by 1.75 times and p+ by 1.5 times on A. As extracted, Vo moved
-by +0.150 mV/us in the half clocks with a U plate on A and by -0.041 mV/us in the others (median
-0.072 mV/us). With the drawn areas on A, U2 and U4 in a copy of the deck it moved by +0.077 and
--0.029 mV/us (median 0.004 mV/us), and the codes were the same.
-
-First drawn form, not kept. It had a balance on each U plate as well, in two n-well islands at
-the ends of the switch row above the array. The U4 and U2 groups moved 9.7 um inwards to make
-room. DRC, LVS and the halving row passed. The summing residue then reached +0.256 mV at
-fast_hot, against the 0.2 mV row, and moved by +0.06 to +0.10 mV at every corner. The same
-pfets added to the previous extraction, without any new wiring, moved it by less than 0.01 mV.
-The wiring was therefore the cause. The U buses grew by 9.7 um (U2 13.8 to 17.7 fF, U4 13.5 to
-16.9 fF), and eight more drops crossed them to A (A 37.7 to 45.1 fF). The form that was kept
-leaves the U groups where they were, which keeps U2 and U4 at 13.8 and 13.5 fF. It joins the
-five pfets on one met1 strap with a single drop to A, which gives 40.4 fF. The residue is now
--0.188, -0.149 and +0.121 mV at slow_cold, tt and fast_hot.
+row extraction_dummy_areas), n+ by 1.75 times and p+ by 1.5 times on A. With the second form,
+the drawn areas on A, U2 and U4 in a copy of the deck left the codes as extracted at both
+supplies. The case stays in signoff/pending (slow_mode_a_leakage).

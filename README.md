@@ -18,7 +18,7 @@ Vo towards VCM by Vref/4, Vref/8 and so on, while the comparator decides on Vo a
 
 | Block | File | Contents |
 |---|---|---|
-| dac_core | spice/dac_core.spice, layout/dac_core.py | four units, Cint in two halves, Caz, Cls, edge units, every switch and its dummy, and five pfets that balance the junction leakage of A; drawn and extracted |
+| dac_core | spice/dac_core.spice, layout/dac_core.py | four units, Cint in two halves, Caz, Cls, edge units, every switch and its dummy; drawn and extracted |
 | ota | spice/ota.spice | two-stage Miller OTA, pfet_01v8_lvt pair, two bias settings from IBIAS |
 | comparator | spice/comparator.spice | double-tail dynamic comparator with a set-reset output latch |
 | phase_gen | spice/phase_gen.spice | non-overlapping, ordered switch phases in sky130_fd_sc_hd cells |
@@ -63,11 +63,10 @@ OTA crossover 61 to 64 MHz in fast mode (stability), input-pair tail at 0.49 V a
 0.218 V (slow_cold, fast mode) or more, so no switch on them conducts through its junction.
 
 At the crossings of the specification's ranges (`make crossings`, doc/crossings.rst) every block
-figure holds, and so do the nine levels in fast mode and in slow mode at ff, 1.62 V and 105 C.
-That slow-mode case is the closest, 1.44 LSB against 1.5 LSB. Without the five pfets that balance
-the junction leakage of A it gave 1.71 LSB (doc/notes/slow-mode-a-leakage.rst). It misses again,
-at 2.00 LSB, in a copy of the deck where the extraction's double count of junction areas is
-undone, and that case is listed in signoff/pending.
+figure holds, and so do the fast-mode nine levels. The slow-mode nine levels at ff, 1.62 V and
+105 C give 1.71 LSB against 1.5: the n+ junctions on A take charge from Cint over the 10 us of a
+slow conversion (doc/notes/slow-mode-a-leakage.rst). That case is listed in signoff/pending, as
+is the extraction's double count of some junction areas.
 
 ## Getting started
 
@@ -82,7 +81,8 @@ make check    # pytest, then signoff run on every configuration in signoff/
 `make demo` synthesises sar_ctrl, compiles its RTL for Icarus, draws and extracts dac_core and
 runs the whole circuit at tt, which takes about 10 CPU-minutes. `make check` is what CI runs
 (.ci/run installs pytest and gdstk first). `make layout` writes build/gds/dac_core.gds, and
-`make crossings` and `make mismatch` repeat the one-off runs recorded in doc/crossings.rst.
+`make crossings`, `make mismatch` and `make long_reset` repeat the one-off runs recorded in
+doc/crossings.rst.
 
 signoff is a tool that this project needs: it runs the testbenches at the corners of the
 specification and holds every figure to its row. Only a run whose last line is SIGNOFF PASS is
