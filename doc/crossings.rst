@@ -260,6 +260,36 @@ top_of_range converts VIN at 1.40 V and at 1.45 V in slow mode after two dropped
 
 A stays 0.18 V above ground, so no junction on A or X conducts at the top of the span.
 
+Long reset at 105 C
+-------------------
+
+`make long_reset` holds RST_N low for 50 clocks of slow mode from power-up, with X at 0 V and
+OUT at a rail as every whole-circuit testbench starts them, and then converts the levels at the
+centres of codes 41, 128 and 215 after the two dropped conversions. The sampling phases that the
+reset holds keep X at VSUM, so X and OUT were back at their levels when RST_N rose (X at 0.399 V,
+OUT at 0.99 V at fast_hot and 1.00 V at fast_hot_low_supply).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes after the reset
+     - Same levels in conversion_slow
+     - Lowest A
+     - Lowest X
+   * - fast_hot
+     - 45 131 221
+     - 45 131 221 (conversion_slow in the CI run of the README)
+     - 0.260 V
+     - 0.276 V
+   * - fast_hot_low_supply
+     - 43 131 219
+     - 43 131 219 (the crossing run below)
+     - 0.258 V
+     - 0.276 V
+
+Every code is that of the same level in a run without the long reset.
+
 Mismatch
 --------
 

@@ -138,8 +138,9 @@ Second review
      - EOC is withheld for the first two conversions after reset. The first refreshes Cls, and
        the auto-zero before the second puts X back at its level.
      - Every whole-circuit bench starts with X at 0 V and OUT at a rail, and its first code is
-       the one right after the two dropped conversions. A run after a long reset at 105 C is
-       not built yet (pending).
+       the one right after the two dropped conversions. `make long_reset` holds RST_N for 50 slow
+       clocks at ff, 105 C on both supplies and gives the codes of a normal run; the reset holds
+       X at VSUM (doc/crossings.rst).
    * - 16
      - At ff, 105 C and 1.62 V an off PMOS precharge switch has only 0.22 V of reverse drive,
        so S-node leakage is worst at the low supply.
