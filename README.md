@@ -181,7 +181,8 @@ The whole `.ci/run` took 24.2 minutes of wall time and 121 CPU-minutes (7217 s u
 system), within the plan's 30 minutes on 8 cores and 130 CPU-minutes, and no run took more than
 15 minutes. The CPU time varies from run to run on this machine, and earlier clean-clone runs of
 the same testbenches took 126, 127, 128, 133, 148 and 155 CPU-minutes (24.0 to 29.6 minutes of
-wall time), so the budget is met in only part of the runs (pending row ci_cpu_budget). Eight
+wall time), and a last run, of commit aedec69, took 133 CPU-minutes and 27.8 minutes. The budget
+is therefore met in only part of the runs (pending row ci_cpu_budget). Eight
 runs at once each take about 1.6 times the CPU time of a run alone, and cheaper tolerances moved
 codes (doc/notes/whole-circuit-run-time.rst). On a machine with 2 cores the same CPU time needs
 at least 61 to 78 minutes of wall time if its cores match these, within CI's 120 minutes.
