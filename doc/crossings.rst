@@ -383,7 +383,7 @@ kept, to find the cause and to try mends. They are diagnoses and attempts, not p
    * - the same core, conversion_slow at fast_hot (ff, 1.98 V, 105 C, a sign-off corner)
      - 14 43 73 103 131 159 191 219 249
      - 1.67 LSB
-   * - conversion_slow at fast_hot on the core as built, from the same deck
+   * - conversion_slow at fast_hot on the core as built (the CI run of the README)
      - 15 45 73 103 131 161 191 221 249
      - 1.11 LSB
 

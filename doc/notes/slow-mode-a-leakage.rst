@@ -32,11 +32,21 @@ each DRC- and LVS-clean with the halving row met:
 
 Neither form was kept, and the core is as it was before them. The second form shows that the
 slow mode at 105 C has an error of its own, 1.44 LSB at 1.62 V and 1.67 LSB at 1.98 V, once the
-drift is gone. Without the balance the same run at 1.98 V drifts by 0.34 mV/us and gives
-1.11 LSB, so at that corner the drift happens to bend the levels back towards the line. The
-balance has to wait until that error is found and mended. Fast mode at ff, 1.98 V, 105 C gave
+drift is gone. With the pfets taken out of that run's netlist, Vo at 1.98 V drifts by
+0.34 mV/us and the levels give 1.11 LSB, the figure of the core as built, so at that corner the
+drift happens to bend the levels back towards the line. The balance has to wait until that
+error is found and mended. Fast mode at ff, 1.98 V, 105 C gave
 1.17 LSB on both cores, and on the balanced core its codes differ from the slow-mode ones by one
 code at four levels, so the error is small in volts and lies near several decisions at once.
+
+Step errors. Vo was written out in copies of the nine-level decks (fast mode at tt and fast_hot
+on the core as built, slow mode at fast_hot on the second form with and without its pfets), and
+the move of each integration was split into up and down steps. Each step misses Vref/2^(k+1) by a common part c and by a shortfall m in size
+(an up step by c - m, a down step by c + m). m is 0.5 to 0.7 % of the step plus about 0.6 mV, so
+the last step (3.9 mV) is about 15 % short. c is +0.4 to +0.6 mV per integration at tt and +0.6
+to +1.3 mV at fast_hot. Both are the same in fast and slow mode, so they, and not leakage, are
+what the slow-mode levels at 105 C are left with once the drift is balanced. The constant parts
+of m and c are the next thing to find, before the balance is drawn again.
 
 The extracted netlist counts junction areas twice on nodes with joined-terminal dummies (pending
 row extraction_dummy_areas), n+ by 1.75 times and p+ by 1.5 times on A. With the second form,
