@@ -158,31 +158,30 @@ doc/switches.rst. Both run ngspice and are not part of CI.
 
 Measured on a clean clone of main with a copy of shared/ beside it: `git clone`, then
 `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on the 8-core machine, alone on it.
-The run below is of commit 6e18676. The commit of this README differs from it in documents and
-signoff/pending only, none of which a testbench reads. signoff runs eight testbench runs at a
-time, one ngspice thread each. Wall and CPU time are /usr/bin/time's elapsed time and its user
-plus system time of all children. The time of a run is from its command file to the last write
-of its log, with eight runs sharing the machine.
+The run below is of commit dec5811, which differs from this README's commit in the README only.
+signoff runs eight testbench runs at a time, one ngspice thread each. Wall and CPU time are
+/usr/bin/time's elapsed time and its user plus system time of all children. The time of a run
+is from its command file to the last write of its log, with eight runs sharing the machine.
 
 | Bench | Runs in `signoff run` | Time per run |
 |---|---|---|
-| conversion_fast | 3 corners | 9.4 min (tt), 8.7 min (slow_cold), 9.2 min (fast_hot) |
-| conversion_slow | 3 corners at 105 C | 9.7 min (tt), 9.2 min (ss), 9.9 min (ff) |
-| current | 1 (both modes, transistor logic) | 11.4 min |
-| offset | 20 samples at tt | 1.2 to 2.0 min, 31.2 min in all |
-| overrange | 1 (fast_hot) | 3.8 min |
-| settling | 1 (slow_cold) | 4.9 min |
-| summing | 3 corners | 2.1 to 2.4 min |
+| conversion_fast | 3 corners | 10.8 min (tt), 10.4 min (slow_cold), 10.0 min (fast_hot) |
+| conversion_slow | 3 corners at 105 C | 10.9 min (tt), 10.3 min (ss), 11.2 min (ff) |
+| current | 1 (both modes, transistor logic) | 12.2 min |
+| offset | 20 samples at tt | 1.4 to 2.3 min, 38.0 min in all |
+| overrange | 1 (fast_hot) | 4.7 min |
+| settling | 1 (slow_cold) | 6.3 min |
+| summing | 3 corners | 2.5 to 2.6 min |
 | stability | 3 corners | 0.1 min |
-| planted fault (summing at 3 corners) | 3 | 2.2 to 2.5 min |
+| planted fault (summing at 3 corners) | 3 | 2.4 to 2.5 min |
 | dac_core: DRC, LVS, extraction, halving at 3 corners, s_nodes, planted fault | | under 0.2 min in all |
 
-The whole `.ci/run` took 24.2 minutes of wall time and 121 CPU-minutes (7217 s user and 52 s
-system), within the plan's 30 minutes on 8 cores and 130 CPU-minutes, and no run took more than
-15 minutes. The CPU time varies from run to run on this machine, and earlier clean-clone runs of
-the same testbenches took 126, 127, 128, 133, 148 and 155 CPU-minutes (24.0 to 29.6 minutes of
-wall time), and a last run, of commit aedec69, took 133 CPU-minutes and 27.8 minutes. The budget
-is therefore met in only part of the runs (pending row ci_cpu_budget). Eight
-runs at once each take about 1.6 times the CPU time of a run alone, and cheaper tolerances moved
-codes (doc/notes/whole-circuit-run-time.rst). On a machine with 2 cores the same CPU time needs
-at least 61 to 78 minutes of wall time if its cores match these, within CI's 120 minutes.
+The whole `.ci/run` took 27.1 minutes of wall time and 138 CPU-minutes (8232 s user and 54 s
+system). No run took more than 15 minutes and the wall time is within the plan's 30 minutes on 8
+cores, but the CPU time is over the plan's 130 CPU-minutes (pending row ci_cpu_budget). The
+budget is meant for a machine that may have only 2 cores: there the same 138 CPU-minutes need at
+least 69 minutes of wall time if its cores match this machine's, within CI's 120 minutes but with
+less room than the budget leaves. The CPU time varies from run to run on this machine. Other
+clean-clone runs of the same testbenches took 121, 126, 127, 128, 133, 133, 148 and 155
+CPU-minutes (24.0 to 29.6 minutes of wall time). Eight runs at once each take about 1.6 times the
+CPU time of a run alone, and cheaper tolerances moved codes (doc/notes/whole-circuit-run-time.rst).
