@@ -43,9 +43,9 @@ against the settings in use, each on a copy of the same run's deck, one ngspice 
 
 The CI runs after that still took 126 to 155 CPU-minutes. Most of a whole-circuit run goes into
 evaluating its transistors at each time point, about 790 in the RTL form, and about 640 of them
-are kit cells (404 in phase_gen, 224 in the loads and buffers around the RTL). About 85 % of the time points fall in
-the 10 ns after each clock edge, where the logic switches, so the maximum step hardly matters
-outside slow mode and the settling testbench. Eight runs at once also take about 1.6 times the
+are kit cells (404 in phase_gen, 224 in the loads and buffers around the RTL). About 85 % of the
+time points fall in the 10 ns after each clock edge, where the logic switches, so the maximum
+step hardly matters outside slow mode and the settling testbench. Eight runs at once also take about 1.6 times the
 CPU time of one run alone on this machine (copies of one offset sample took 58 s alone and 95 s
 each with eight at once).
 

@@ -158,8 +158,8 @@ doc/switches.rst. Both run ngspice and are not part of CI.
 
 Measured on a clean clone of main with a copy of shared/ beside it: `git clone`, then
 `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on the 8-core machine, alone on it.
-The run below is of commit dec5811, which differs from this README's commit in the README and
-the text of one row of signoff/pending only.
+The run below is of commit dec5811, which differs from this README's commit in documents and the
+text of one row of signoff/pending only.
 signoff runs eight testbench runs at a time, one ngspice thread each. Wall and CPU time are
 /usr/bin/time's elapsed time and its user plus system time of all children. The time of a run
 is from its command file to the last write of its log, with eight runs sharing the machine.
