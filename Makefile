@@ -5,7 +5,7 @@ PYTHON ?= python3
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all logic cosim layout tables switches demo crossings mismatch long_reset check test signoff clean
+.PHONY: all logic cosim layout tables switches demo crossings mismatch long_reset plots area check test signoff clean
 
 all: logic cosim layout
 
@@ -60,6 +60,15 @@ mismatch: all
 
 long_reset: all
 	signoff sim $(ONEOFF) long_reset --corner fast_hot,fast_hot_low_supply --out build/long_reset
+
+# Datasheet plots from the run folders that `make check` leaves; needs matplotlib
+plots:
+	$(PYTHON) doc/plots.py --runs build/signoff/sar_adc/spec --out doc
+
+area: build/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+	$(PYTHON) sar/area.py build/lib/sky130_fd_sc_hd__tt_025C_1v80.lib spice/ota.spice \
+		spice/comparator.spice spice/phase_gen.spice spice/sar_adc.spice \
+		--blocks dac_core,ota,comparator,phase_gen,sar_ctrl
 
 demo: logic cosim
 	signoff sim signoff/sar_adc.toml conversion_fast --corner tt

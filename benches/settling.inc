@@ -30,6 +30,8 @@ xlow clk track integrate_en compare_en decision_low vin_low vrefp vrefn vcm vsum
 .control
 echo "trtol = $trtol"
 run
+* waveforms for the datasheet's plot
+wrdata settling_wave.txt v(xhigh.out) v(xlow.out) v(xhigh.ua4) v(xlow.ua2)
 * The first integration of the second conversion starts in clock 2, at 13.5 periods.
 let threshold = v(vddd_source)[0] / 2
 let settled = 14 * period - 10e-9

@@ -147,6 +147,8 @@ meas ac ugf_fast_hz when mag_int=1 fall=1
 meas ac pm_fast_deg find phase_int when mag_int=1 fall=1
 meas ac pm_flip_fast_deg find phase_flip when mag_flip=1 fall=1
 meas ac pm_az_fast_deg find phase_az when mag_az=1 fall=1
+* loop gain of the integrate configuration for the datasheet's plot
+wrdata loop_gain_fast.txt mag_int phase_int
 
 * operating point, slow bias
 alter vfast dc=0

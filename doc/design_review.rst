@@ -65,7 +65,8 @@ First review
        about five, which cost 3 dB of SNDR.
      - medium
      - The term enters the noise budget and the model. Caz is 400 fF.
-     - The model bench lists each noise term. Not built yet (pending).
+     - The model bench (benches/model/run.py) prints each noise term as an estimate, the noise
+       frozen on Caz and A among them, and the model carries it into every integration.
    * - 7
      - With Caz on the output in unity feedback, an OTA with 55 degrees in the integrate
        configuration had about 30 degrees in auto-zero.
@@ -85,18 +86,22 @@ First review
      - The comparator's output latch changes only when it resolves. sar_ctrl registers COMP and
        drives the U selection from that register, and the data register takes
        {D7..D1, COMP}.
-     - Every whole-circuit bench. The logic bench is not built yet (pending).
+     - Every whole-circuit bench, and logic_bench, which checks DECISION in clocks 2 to 8 and
+       DATA against the code of VIN.
    * - 10
      - A reset released on a clock edge, or power-up without reset, left the ring all zero or
        two-hot.
      - medium
      - Reset release synchronised by two flip-flops, and bit 0 loads NOR(bits 0 to 8).
-     - The logic bench is not built yet (pending).
+     - logic_bench writes each of the 1024 ring states and releases RST_N on, near and between
+       both clock edges. logic_reset drives unknown inputs before reset, on the RTL and on the
+       synthesised gates.
    * - 11
      - FAST toggled mid-conversion cut the OTA bias while steps were settling.
      - low
      - FAST is registered at the start of sampling.
-     - The logic bench is not built yet (pending).
+     - logic_bench toggles FAST in mid-conversion (case fast_mid_conversion), and the model
+       counts any change of the bias setting outside sampling.
    * - 12
      - The CPU budget left out the planted faults, the drawn core and the build, and a search
        of whole conversions would have cost 200 CPU-minutes.
@@ -130,7 +135,8 @@ Second review
      - high
      - At the clock 9 edge, EOC is withheld when the FAST pin differs from the registered
        value. One result is dropped after a mode change.
-     - rtl/sar_ctrl.sv. The logic bench case is not built yet (pending).
+     - logic_bench cases fast_to_slow_after_eoc and slow_to_fast_after_eoc, which change FAST
+       and CLK 5 ns after EOC and expect the next EOC withheld.
    * - 15
      - A long reset leaves X with no refresh, so OUT drifts to a rail and the first code after
        release is wrong but marked valid.
@@ -230,3 +236,13 @@ continue the numbering of the plan's review with letters.
        error of its own to find first (doc/notes/slow-mode-a-leakage.rst).
      - conversion_slow at fast_hot_low_supply in `make crossings` (doc/crossings.rst); pending
        row slow_mode_a_leakage.
+   * - I
+     - The model's first runs. S4 kept 2 to 3.7 mV after each reset to VCM in situ, against 0
+       to 1.7 mV on S2, because RS falls one inverter delay before RS_B rises. The difference
+       between the pairs moves U4 steps against U2 steps and took the model's SNDR at fast_hot
+       to 42.7 dB at -0.5 dBFS.
+     - medium
+     - The S4 reset's PMOS dummy at 1.05/0.35, the widest that keeps the halving row within
+       0.2 LSB (doc/notes/s4-reset-residue.rst). Aligning RS and RS_B in phase_gen is the mend
+       at the cause and is not done.
+     - sndr_model at every corner, and the halving row of the drawn core.

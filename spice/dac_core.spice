@@ -95,16 +95,22 @@ Xmatch1dp S1 VSS S1 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.12
 
 * reset S4 to VCM
 * S4 is pulled up to VCM, so here the PMOS source sits at VCM.
+* The PMOS dummy is a little over half size. RS falls before RS_B rises, so the NMOS opens
+* while the PMOS still holds S4 at VCM, and half-size dummies leave S4 2.0 to 3.7 mV above VCM
+* after each reset, against 0 to 1.7 mV on S2 (step runs of the model bench). The pairs' steps
+* then differ by a code-dependent amount, which took the model's SNDR at fast_hot to 42.7 dB.
+* Wider dummies bring S4 down in situ but away from VCM in the halving row, whose phases have
+* no skew: at 1.1 that row reached 0.24 LSB at fast_hot. 1.05 keeps it at 0.18 LSB.
 Xreset4n S4 RS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xreset4p S4 RS_B VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xreset4dn S4 RS_B S4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xreset4dp S4 RS S4 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreset4dp S4 RS S4 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.05 l=0.35 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 
 * S3 copy of the S4 reset
 Xmatch3n S3 VSS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmatch3p S3 VDDA VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmatch3dn S3 VDDA S3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmatch3dp S3 VSS S3 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmatch3dp S3 VSS S3 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.05 l=0.35 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 
 * U2 select
 * Both ends sit near VSUM, so a standard NMOS with 1.2 V of drive is enough.

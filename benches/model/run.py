@@ -1,0 +1,320 @@
+#!/usr/bin/env python3
+"""Model testbench of sar_adc: block runs and the transistor nine levels at one corner, then the
+real-number model on the same levels and on a coherent sine."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from sar import noise, spectrum  # noqa: E402
+from sar.linearity import LEVELS, read_codes  # noqa: E402
+
+BENCHES = ROOT / "benches"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+MODEL = ROOT / "model"
+SPICE_INIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+UNIT_F = 100e-15
+CAZ_F = 400e-15
+# Feedback factor of the integrate configuration. Against the follower, the loop's bandwidth
+# falls by it and its noise gain rises by its inverse, so the output noise grows by 1/sqrt(FEEDBACK)
+# and the noise on the input node A shrinks by sqrt(FEEDBACK).
+FEEDBACK = 0.55
+# preamp drains: the MIM integration capacitor alone, which makes the noise estimate high
+PREAMP_DRAIN_F = 20e-15
+CHANNEL_GAMMA = 1.0
+# cap_mim_m3_1 mismatch of a 100 fF unit (sw_mm_cmim, 0.47 % um over the root of the area)
+UNIT_SIGMA = 0.00066
+SINE_SAMPLES = 1024
+SINE_CYCLES = 83
+# -0.5 dBFS, which keeps the peaks inside the span that the steps' gain error of up to 0.7 %
+# leaves (an ideal 8-bit quantiser gives 49.4 dB there)
+SINE_AMPLITUDE = 0.472
+SEED = 1
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def inline(path, seen=()):
+    """Deck text with its .include lines replaced by the files, paths taken from each file."""
+    path = Path(path).resolve()
+    if path in seen:
+        raise BenchError(f"{path}: included twice")
+    lines = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".include":
+            lines.append(inline(path.parent / fields[1].strip("\"'"), seen + (path,)))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines)
+
+
+def kit_cells(text, defined):
+    """The kit's standard cells that the deck places and no included netlist defines."""
+    wanted = sorted(set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", text)) - defined)
+    if not wanted:
+        return ""
+    blocks = {}
+    name = None
+    for line in KIT_CELLS.read_text().splitlines():
+        fields = line.split()
+        if fields[:1] == [".subckt"] or fields[:1] == [".SUBCKT"]:
+            name = fields[1]
+            blocks[name] = []
+        if name is not None:
+            blocks[name].append(line)
+        if fields[:1] in ([".ends"], [".ENDS"]):
+            name = None
+    missing = [cell for cell in wanted if cell not in blocks]
+    if missing:
+        raise BenchError(f"{KIT_CELLS} has no {', '.join(missing)}")
+    return "\n".join("\n".join(blocks[cell]) for cell in wanted)
+
+
+def subcircuits(text):
+    return set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE))
+
+
+def write_deck(source, folder):
+    """A run folder of its own with the corner's header, the cells and the deck's body."""
+    folder.mkdir(parents=True, exist_ok=True)
+    text = inline(source)
+    body = text.splitlines()
+    title, rest = body[0], body[1:]
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    defined = subcircuits(text) | subcircuits(inline(netlist))
+    header = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}",
+              kit_cells(text, defined)]
+    (folder / "run.sp").write_text("\n".join(header + rest) + "\n")
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    return folder / "run.sp"
+
+
+def run_spice(source, folder):
+    deck = write_deck(source, folder)
+    log = folder / "run.log"
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    with log.open("w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT, env=environment)
+    text = log.read_text()
+    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR)\b", line)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{deck}: ngspice failed ({result.returncode}): {' | '.join(errors[:3])}")
+    return folder
+
+
+def read_figures(folder, names):
+    values = {}
+    for line in (folder / "run.log").read_text().splitlines():
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{folder / 'run.log'}: no value for {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+def fit_steps(charges, steps):
+    """Least squares of step - charge/2 against charge/2, its sign and a constant."""
+    rows = [(charge / 2, math.copysign(1.0, charge), 1.0) for charge in charges]
+    errors = [step - charge / 2 for charge, step in zip(charges, steps)]
+    normal = [[sum(row[i] * row[j] for row in rows) for j in range(3)] for i in range(3)]
+    right = [sum(row[i] * error for row, error in zip(rows, errors)) for i in range(3)]
+    return solve(normal, right)
+
+
+def fit_line(x, y):
+    """Slope and intercept of y against x."""
+    count = len(x)
+    mean_x, mean_y = sum(x) / count, sum(y) / count
+    spread = sum((value - mean_x) ** 2 for value in x)
+    if spread == 0:
+        raise BenchError("line fit over equal values")
+    slope = sum((a - mean_x) * (b - mean_y) for a, b in zip(x, y)) / spread
+    return slope, mean_y - slope * mean_x
+
+
+def fit_chain(charges, selected):
+    """Share ratio and the two reset levels of a pair from its charges before each integration.
+
+    After integration j the transfer unit is reset to a level that depends on whether it was
+    selected, and the share leaves a[j + 1] = level + ratio * (a[j] - level).
+    """
+    rows = [(charge, 1.0 if chosen else 0.0, 0.0 if chosen else 1.0)
+            for charge, chosen in zip(charges[:-1], selected)]
+    normal = [[sum(row[i] * row[j] for row in rows) for j in range(3)] for i in range(3)]
+    right = [sum(row[i] * after for row, after in zip(rows, charges[1:])) for i in range(3)]
+    ratio, offset_selected, offset_idle = solve(normal, right)
+    return ratio, offset_selected / (1 - ratio), offset_idle / (1 - ratio)
+
+
+def solve(matrix, right):
+    size = len(right)
+    augmented = [list(matrix[i]) + [right[i]] for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(augmented[row][column]))
+        if abs(augmented[pivot][column]) < 1e-12:
+            raise BenchError("step fit is singular")
+        augmented[column], augmented[pivot] = augmented[pivot], augmented[column]
+        for row in range(size):
+            if row != column:
+                scale = augmented[row][column] / augmented[column][column]
+                augmented[row] = [a - scale * b for a, b in zip(augmented[row], augmented[column])]
+    return [augmented[i][size] / augmented[i][i] for i in range(size)]
+
+
+def parameters(steps, comparator, ota, temperature_c):
+    """Model plusargs from the block runs, in volts, and the figures behind them."""
+    charges_p = [steps[f"charge_p_mv_{j}"] for j in range(1, 8)]
+    charges_n = [steps[f"charge_n_mv_{j}"] for j in range(1, 8)]
+    # U4 takes the odd integrations, U2 the even ones
+    carried = [charges_n[j - 1] if j % 2 else charges_p[j - 1] for j in range(1, 8)]
+    moves = [steps[f"step_mv_{j}"] for j in range(1, 8)]
+    gain_term, sign_term, constant = fit_steps(carried, moves)
+    unsettled = [steps[f"unsettled_mv_{j}"] for j in range(1, 8)]
+    settling, kick = fit_line(moves, unsettled)
+
+    p_chain = fit_chain(charges_p, [j % 2 == 0 for j in range(1, 7)])
+    n_chain = fit_chain(charges_n, [j % 2 == 1 for j in range(1, 7)])
+
+    kt = noise.kt_over_c(CAZ_F, temperature_c)
+    follower = ota["ota_follower_noise_uv"] * 1e-6
+    boltzmann_t = 1.380649e-23 * (temperature_c + 273.15)
+    gain = comparator["preamp_gain"]
+    if gain <= 0:
+        raise BenchError(f"preamp gain {gain} is not positive")
+    comp_noise = math.sqrt(4 * boltzmann_t * CHANNEL_GAMMA / (gain * PREAMP_DRAIN_F))
+    plusargs = {
+        "vrefp": float(os.environ["SIGNOFF_VREFP"]),
+        "vrefn": float(os.environ["SIGNOFF_VREFN"]),
+        "vcm": float(os.environ["SIGNOFF_VCM"]),
+        "unit_f": UNIT_F,
+        "step_gain_error": -gain_term,
+        "step_shortfall_v": -sign_term * 1e-3,
+        "residue_v": constant * 1e-3,
+        "settling_error": settling,
+        "compare_kick_v": -kick * 1e-3,
+        "sample_offset_v": steps["sample_offset_mv"] * 1e-3,
+        "halving_error_p": 2 * p_chain[0] - 1,
+        "halving_error_n": 2 * n_chain[0] - 1,
+        "reset_level_p_selected_v": p_chain[1] * 1e-3,
+        "reset_level_p_idle_v": p_chain[2] * 1e-3,
+        "reset_level_n_selected_v": n_chain[1] * 1e-3,
+        "reset_level_n_idle_v": n_chain[2] * 1e-3,
+        "comp_offset_v": comparator["comp_offset_mv"] * 1e-3,
+    }
+    noise_terms = {
+        "az_noise_v": math.sqrt(kt),
+        "ota_noise_v": UNIT_F / (2 * UNIT_F) * follower * math.sqrt(FEEDBACK),
+        "ota_output_noise_v": follower / math.sqrt(FEEDBACK),
+        "comp_noise_v": comp_noise,
+        "unit_sigma": UNIT_SIGMA,
+    }
+    for clock in range(1, 9):
+        noise_terms[f"sharing_noise_v{clock}"] = noise.increment_sigma_v(clock, UNIT_F, temperature_c)
+    return plusargs, noise_terms
+
+
+def run_model(image, folder, plusargs, inputs):
+    arguments = [f"+{name}={value:.9g}" for name, value in plusargs.items()]
+    codes = folder / "codes.txt"
+    result = subprocess.run(["vvp", "-n", str(image), f"+codes={codes}", f"+seed={SEED}"] + inputs
+                            + arguments, capture_output=True, text=True)
+    if result.returncode != 0 or "$finish called" not in result.stdout + result.stderr:
+        raise BenchError(f"model run failed: {result.stdout[-400:]} {result.stderr[-400:]}")
+    return [int(line) for line in codes.read_text().split()]
+
+
+def main():
+    out = Path(os.environ["SIGNOFF_DIR"])
+    temperature_c = float(os.environ["SIGNOFF_TEMP"])
+    image = out / "model.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl/timescale.sv"),
+                               str(ROOT / "rtl/sar_ctrl.sv"), str(MODEL / "sar_adc_model.sv"),
+                               str(MODEL / "model_tb.sv")], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog: {compiled.stderr.strip()}")
+
+    # transistor runs, two at a time
+    decks = {
+        "nine_levels": BENCHES / "conversion_fast.sp",
+        "steps": BENCHES / "model/steps.sp",
+        "comparator": BENCHES / "model/comparator.sp",
+        "ota_noise": BENCHES / "model/ota_noise.sp",
+    }
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {name: pool.submit(run_spice, deck, out / name) for name, deck in decks.items()}
+        folders = {name: run.result() for name, run in runs.items()}
+
+    steps = read_figures(folders["steps"], ["sample_offset_mv"] + [
+        f"{name}_{j}" for j in range(1, 8)
+        for name in ("charge_p_mv", "charge_n_mv", "step_mv", "unsettled_mv")])
+    comparator = read_figures(folders["comparator"], ["comp_offset_mv", "comp_hysteresis_mv",
+                                                      "preamp_gain", "preamp_ns"])
+    ota = read_figures(folders["ota_noise"], ["ota_follower_noise_uv"])
+    levels, transistor_codes = read_codes(folders["nine_levels"] / "codes.txt")
+
+    plusargs, noise_terms = parameters(steps, comparator, ota, temperature_c)
+    for name, value in plusargs.items():
+        print(f"model_{name} = {value:.6g}")
+    for name, value in noise_terms.items():
+        print(f"model_{name}_estimate = {value:.6g}")
+
+    # nine levels without noise or mismatch, like the transistor run
+    lsb = (plusargs["vrefp"] - plusargs["vrefn"]) / 256
+    level_file = out / "levels.txt"
+    level_file.write_text("".join(f"{plusargs['vcm'] + (code - 127.5) * lsb:.9f}\n"
+                                  for code in LEVELS))
+    (out / "nine").mkdir(exist_ok=True)
+    model_codes = run_model(image, out / "nine", plusargs, [f"+levels={level_file}"])
+    if len(model_codes) != len(LEVELS):
+        raise BenchError(f"model gave {len(model_codes)} codes for {len(LEVELS)} levels")
+    by_level = dict(zip(LEVELS, model_codes))
+    agreement = 0
+    for level, code in zip(levels, transistor_codes):
+        print(f"transistor_code_{level} = {code}")
+        print(f"model_code_{level} = {by_level[level]}")
+        agreement = max(agreement, abs(code - by_level[level]))
+
+    # coherent sine with every noise term and a fixed-seed draw of the units
+    (out / "sine").mkdir(exist_ok=True)
+    sine_codes = run_model(image, out / "sine", {**plusargs, **noise_terms}, [
+        f"+samples={SINE_SAMPLES}", f"+cycles={SINE_CYCLES}", f"+amplitude={SINE_AMPLITUDE}",
+        f"+centre={plusargs['vcm']}"])
+    result = spectrum.figures(sine_codes, SINE_CYCLES)
+
+    print(f"comp_hysteresis_mv = {comparator['comp_hysteresis_mv']:.4g}")
+    print(f"preamp_ns = {comparator['preamp_ns']:.4g}")
+    print(f"sine_samples = {len(sine_codes)}")
+    print(f"enob = {result['enob']:.3f}")
+    print(f"spur_dbc = {result['spur_dbc']:.2f}")
+    print(f"agreement_lsb = {agreement}")
+    print(f"sndr_db = {result['sndr_db']:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, spectrum.SpectrumError, OSError, KeyError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,2 @@
+* The cells of bench logic_bench
+.include "logic_netlist_sar_ctrl.spice"

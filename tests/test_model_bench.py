@@ -1,0 +1,106 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, "benches/model")
+import run  # noqa: E402
+
+CASES = Path("tests/cases")
+
+
+def chain(ratio, selected_level, idle_level, start, selected):
+    charges = [start]
+    for chosen in selected:
+        level = selected_level if chosen else idle_level
+        charges.append(level + ratio * (charges[-1] - level))
+    return charges
+
+
+def test_chain_fit_recovers_ratio_and_levels():
+    selected = [j % 2 == 1 for j in range(1, 7)]
+    charges = chain(0.498, 2.0, 3.0, -498.0, selected)
+    ratio, level_selected, level_idle = run.fit_chain(charges, selected)
+    assert ratio == pytest.approx(0.498, abs=1e-9)
+    assert level_selected == pytest.approx(2.0, abs=1e-6)
+    assert level_idle == pytest.approx(3.0, abs=1e-6)
+
+
+def test_chain_fit_tells_selected_from_idle():
+    selected = [j % 2 == 0 for j in range(1, 7)]
+    charges = chain(0.5, -1.0, 4.0, 500.0, selected)
+    _, level_selected, level_idle = run.fit_chain(charges, [not chosen for chosen in selected])
+    assert level_selected == pytest.approx(4.0, abs=1e-6)
+    assert level_idle == pytest.approx(-1.0, abs=1e-6)
+
+
+def test_step_fit_recovers_gain_sign_and_constant():
+    charges = [-498.0, 249.0, -124.0, 62.5, -31.0, 15.6, -7.8]
+    steps = [c / 2 * (1 - 0.006) + 0.01 * math.copysign(1, c) - 0.14 for c in charges]
+    gain, sign, constant = run.fit_steps(charges, steps)
+    assert gain == pytest.approx(-0.006, abs=1e-9)
+    assert sign == pytest.approx(0.01, abs=1e-9)
+    assert constant == pytest.approx(-0.14, abs=1e-9)
+
+
+def test_line_fit():
+    slope, intercept = run.fit_line([1.0, 2.0, 4.0], [-0.5, 0.5, 2.5])
+    assert (slope, intercept) == (pytest.approx(1.0), pytest.approx(-1.5))
+    with pytest.raises(run.BenchError):
+        run.fit_line([1.0, 1.0], [0.0, 1.0])
+
+
+def test_figures_read_from_a_log(tmp_path):
+    (tmp_path / "run.log").write_text("comp_offset_mv = 0.133\nnoise\npreamp_gain = 1.4e1\n")
+    assert run.read_figures(tmp_path, ["comp_offset_mv", "preamp_gain"]) == {
+        "comp_offset_mv": 0.133, "preamp_gain": 14.0}
+
+
+def test_missing_figure_fails(tmp_path):
+    (tmp_path / "run.log").write_text("comp_offset_mv = \npreamp_gain = 14\n")
+    with pytest.raises(run.BenchError):
+        run.read_figures(tmp_path, ["comp_offset_mv", "preamp_gain"])
+
+
+def compile_model(tmp_path):
+    image = tmp_path / "model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "rtl/timescale.sv", "rtl/sar_ctrl.sv",
+                    "model/sar_adc_model.sv", "model/model_tb.sv"], check=True)
+    return image
+
+
+def convert(tmp_path, image, codes, *plusargs):
+    levels = tmp_path / "levels.txt"
+    levels.write_text("".join(f"{0.9 + (code - 127.5) / 256:.9f}\n" for code in codes))
+    (tmp_path / "out").mkdir(exist_ok=True)
+    return run.run_model(image, tmp_path / "out", dict(plusargs), [f"+levels={levels}"])
+
+
+def test_ideal_model_converts_code_centres(tmp_path):
+    image = compile_model(tmp_path)
+    codes = [0, 1, 2, 3, 12, 127, 128, 129, 254, 255]
+    assert convert(tmp_path, image, codes) == codes
+
+
+def test_comparator_offset_moves_codes_down(tmp_path):
+    # a threshold half an LSB high takes every centre to the code below
+    image = compile_model(tmp_path)
+    codes = [41, 128, 215]
+    shifted = convert(tmp_path, image, codes, ("comp_offset_v", 0.5 / 256 + 1e-4))
+    assert shifted == [code - 1 for code in codes]
+
+
+def test_reset_level_on_one_pair_bends_the_codes(tmp_path):
+    image = compile_model(tmp_path)
+    codes = list(range(0, 256, 5))
+    bent = convert(tmp_path, image, codes, ("reset_level_n_idle_v", 0.004),
+                   ("reset_level_n_selected_v", 0.004))
+    assert bent != codes
+
+
+def test_model_without_inputs_fails(tmp_path):
+    image = compile_model(tmp_path)
+    with pytest.raises(run.BenchError):
+        run.run_model(image, tmp_path, {}, [])

@@ -22,8 +22,12 @@ Vo towards VCM by Vref/4, Vref/8 and so on, while the comparator decides on Vo a
 | ota | spice/ota.spice | two-stage Miller OTA, pfet_01v8_lvt pair, two bias settings from IBIAS |
 | comparator | spice/comparator.spice | double-tail dynamic comparator with a set-reset output latch |
 | phase_gen | spice/phase_gen.spice | non-overlapping, ordered switch phases in sky130_fd_sc_hd cells |
-| sar_ctrl | rtl/sar_ctrl.sv | ring of ten flip-flops, decision and output registers, synthesised by Yosys |
+| sar_ctrl | rtl/sar_ctrl.sv, flow/ | ring of ten flip-flops, decision and output registers, synthesised by Yosys and placed and routed by the OpenROAD flow |
 | sar_adc | spice/sar_adc.spice | top level with decoupling and estimated wire loads outside the drawn core |
+| model | model/sar_adc_model.sv | real-number SystemVerilog model of the analog core, driven by sar_ctrl |
+
+The datasheet (doc/datasheet.rst) gives the converter's function, ports, speed settings, area,
+noise budget and known limits, with every row's result and its source.
 
 ## Results
 
