@@ -52,6 +52,13 @@ logic).
      - low
      - slow transistors against fast passives
 
+After these runs the PMOS dummy of the S4 reset was widened from 1.0 to 1.05 um (and its copy
+on S3), because S4 kept more charge from its reset than S2 (doc/notes/s4-reset-residue.rst). The
+settling, summing and halving runs and conversion_slow at fast_hot_low_supply were repeated on
+that core, and their tables below give the repeated figures. The stability runs hold the OTA
+alone and do not change. The fast-mode nine levels, the top of the span, the long reset and the
+mismatch samples are from the core with the 1.0 um dummy and were not repeated.
+
 Summary: every block figure holds at every crossing. The fast-mode nine levels hold at every
 crossing. The slow-mode nine levels miss at ff, 1.62 V and 105 C (1.71 LSB against 1.5 LSB);
 that case is listed in signoff/pending and explained in the last section.
@@ -139,7 +146,7 @@ a 1 mV band (row settling, 1 mV), the first steps (own rows first_step_down and 
      - 1.18 V
    * - fast_hot_low_supply
      - 0.42 mV
-     - 21.6 ns
+     - 21.5 ns
      - -247.1 / +248.9 mV
      - 0.86 V
    * - slow_hot
@@ -180,20 +187,21 @@ Summing testbench (own row summing_residue, 0.2 mV per integration) and halving 
      - Summing residue
      - Halving, S1-S2 / S3-S4
    * - slow_cold
-     - -0.181 mV
-     - 0.143 / 0.029 LSB
+     - -0.187 mV
+     - 0.143 / 0.039 LSB
    * - fast_hot_low_supply
      - +0.138 mV
-     - 0.166 / 0.100 LSB
+     - 0.165 / 0.168 LSB
    * - fast_devices_slow_passives
      - -0.018 mV
-     - 0.066 / 0.133 LSB
+     - 0.066 / 0.134 LSB
    * - slow_devices_fast_passives
-     - -0.180 mV
-     - 0.076 / 0.079 LSB
+     - -0.181 mV
+     - 0.076 / 0.081 LSB
 
-Both hold everywhere. The residue at slow_cold and slow_devices_fast_passives uses 90 % of its
-limit.
+Both hold everywhere. The residue at slow_cold and slow_devices_fast_passives uses 90 % or more
+of its limit, and the S3-S4 halving at fast_hot_low_supply 84 % (0.100 LSB with the 1.0 um
+dummy).
 
 Whole circuit, fast mode
 ------------------------
@@ -327,7 +335,8 @@ Whole circuit, slow mode at ff, 1.62 V and 105 C
 
 conversion_slow at fast_hot_low_supply gave codes 15 43 73 103 131 159 191 219 249, an error of
 1.71 LSB against 1.5 LSB (worst at the level of code 157), with A no lower than 0.214 V and X no
-lower than 0.238 V. The same corner in fast mode gave 1.22 LSB. The miss is listed in
+lower than 0.238 V. The core with the 1.05 um S4 dummy gave the same codes and the same lowest
+levels of A and X. The same corner in fast mode gave 1.22 LSB. The miss is listed in
 signoff/pending (slow_mode_a_leakage) and stays there until it is mended.
 
 The runs below were made on copies of that run's deck, or with a drawn balance of A that was not

@@ -232,8 +232,9 @@ continue the numbering of the plan's review with letters.
        decisions of a 10 us conversion see it 2.5 mV higher. The nine levels give 1.71 LSB.
      - high
      - Not mended yet. A drawn balance of p+ on A brought this case to 1.44 LSB but the slow
-       mode at ff, 1.98 V, 105 C to 1.67 LSB, so it was not kept; the slow mode at 105 C has an
-       error of its own to find first (doc/notes/slow-mode-a-leakage.rst).
+       mode at ff, 1.98 V, 105 C to 1.67 LSB, so it was not kept. With the drift balanced, the
+       slow mode at 105 C keeps the step errors of the S4 reset (case I), whose mend in
+       phase_gen comes first (doc/notes/slow-mode-a-leakage.rst).
      - conversion_slow at fast_hot_low_supply in `make crossings` (doc/crossings.rst); pending
        row slow_mode_a_leakage.
    * - I

@@ -48,6 +48,14 @@ to +1.3 mV at fast_hot. Both are the same in fast and slow mode, so they, and no
 what the slow-mode levels at 105 C are left with once the drift is balanced. The constant parts
 of m and c are the next thing to find, before the balance is drawn again.
 
+The step runs of the model testbench then found the likely source of c and of the constant part
+of m. After each reset to VCM the transfer unit of the S3-S4 pair keeps 2.0 to 3.7 mV and that of
+the S1-S2 pair 0 to 1.7 mV, and a unit that keeps a level moves each of its steps by about half
+of it (doc/notes/s4-reset-residue.rst). The S4 reset's dummy was widened as far as the halving
+row allows (1.05 um), which lowered the S4 level by up to 0.5 mV. The crossing at ff, 1.62 V,
+105 C gave the same codes on that core (1.71 LSB). Aligning RS and RS_B in phase_gen is the mend
+at the cause, and the balance of A waits for it.
+
 The extracted netlist counts junction areas twice on nodes with joined-terminal dummies (pending
 row extraction_dummy_areas), n+ by 1.75 times and p+ by 1.5 times on A. With the second form,
 the drawn areas on A, U2 and U4 in a copy of the deck left the codes as extracted at both

@@ -99,8 +99,10 @@ testbench. sar_ctrl runs in one of two forms:
 
 | Form | Testbenches | Why |
 |---|---|---|
-| RTL in Icarus through ngspice's d_cosim (benches/sar_ctrl_cosim.inc) | conversion_fast, conversion_slow, offset, overrange, top_of_range | the 1400 transistors of the synthesised logic took two thirds of the CPU time of a whole-circuit run |
+| RTL in Icarus through ngspice's d_cosim (benches/sar_ctrl_cosim.inc) | conversion_fast, conversion_slow, offset, overrange, top_of_range, and the nine levels inside the model testbench | the 1400 transistors of the synthesised logic took two thirds of the CPU time of a whole-circuit run |
 | synthesised sky130_fd_sc_hd netlist (build/sar_ctrl.spice) | current | the supply current must include the logic, and its own rows check the codes it converts |
+| RTL in Icarus around the real-number model (model/) | model (its sine and its nine levels), logic_bench | the model's SNDR needs a long record, and the logic's cases need thousands of conversions |
+| RTL and synthesised gates in Icarus | logic_reset | unknown inputs before reset must leave no unknown output in either form |
 
 In the RTL form an adc_bridge reads the logic's inputs and a dac_bridge with 0.3 ns edges drives
 its outputs. Each output reaches phase_gen and the pins through a kit buf_1, and each input is
@@ -148,15 +150,20 @@ still ran on the old bias.
 |---|---|
 | spice/ | one block a file, hand-written |
 | rtl/ | sar_ctrl, its Yosys script and the timescale for Icarus |
+| model/ | the real-number model of the analog core and its testbench around sar_ctrl |
+| flow/ | the OpenROAD flow's configuration and constraints for sar_ctrl, and the script that runs it |
 | layout/ | the gdstk script that draws dac_core, and the script of its picture |
-| benches/ | ngspice testbenches and fixtures run by signoff |
-| sar/ | Python product code: linearity figure, extracted S-node capacitances, gm/ID tables, switch table, netlist writer |
+| benches/ | ngspice testbenches and fixtures run by signoff; benches/model/ the model testbench, benches/logic/ the logic testbench and reset test |
+| sar/ | Python product code: linearity figure, sharing noise, mismatch bound, spectrum, area estimate, extracted S-node capacitances, gm/ID tables, switch table, netlist writer |
 | signoff/ | sign-off configurations, the copy of the locked limits, the pending list, and the one-off corners in signoff/oneoff/ |
 | tests/ | pytest, with test inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | review table, switch table, crossings, layout picture, design notes |
+| doc/ | datasheet and its plots (doc/plots.py), review table, switch table, crossings, layout picture, design notes |
 
 `make tables` writes gm/ID and switch tables under build/tables, and `make switches` regenerates
-doc/switches.rst. Both run ngspice and are not part of CI.
+doc/switches.rst. Both run ngspice and are not part of CI. `make plots` redraws the datasheet's
+plots from the run folders that `make check` leaves in build/signoff/sar_adc (it needs
+matplotlib, 3.10.8 was used), and `make area` prints the area estimates of the blocks that are
+not drawn.
 
 ## Run time
 
