@@ -122,22 +122,25 @@ of FAST gives no EOC, because it still ran on the old bias.
      - CLK
      - Rate
      - OTA bias (tail)
-     - Supply current at tt (schematic, current testbench)
+     - Supply current at tt (current testbench)
    * - fast
      - 1
      - 10 MHz
      - 1 MS/s
-     - @current_fast@
+     - full, mirrored from IBIAS
+     - 94.4 uA (VDDA 74.7, VDDD 14.7, IBIAS 5.0)
    * - slow
      - 0
      - 1 MHz
      - 100 kS/s
-     - @current_slow@
+     - an eighth of the fast bias
+     - 16.2 uA (VDDA 9.8, VDDD 1.5, IBIAS 5.0)
 
 Results
 -------
 
-Every figure comes from @ci_run@. Source says which view of the circuit made it: in every
+Every figure comes from the clean-clone run of `.ci/run` recorded in the README (commit 188d6ef), that
+is `signoff run` on signoff/sar_adc.toml and signoff/dac_core.toml. Source says which view of the circuit made it: in every
 testbench that holds dac_core the drawn layout is simulated, extracted with its wiring
 capacitance, and the OTA, the comparator, phase_gen and the kit cells are their transistor
 netlists with estimated wire loads (extracted core). The stability testbench holds the OTA
@@ -145,7 +148,161 @@ schematic alone. The model rows come from the real-number model, whose parameter
 testbench takes from its own runs of the extracted core at the same corner. The logic rows come
 from RTL simulation in Icarus and the OpenROAD flow.
 
-@results@
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 24 14 16 10
+
+   * - Row
+     - Limit
+     - Result
+     - Corner
+     - Source
+     - Run
+   * - conversion_tt: nine levels, fast mode
+     - 1.5 LSB
+     - 0.73 LSB
+     - tt
+     - extracted core
+     - conversion_fast
+   * - conversion_fast
+     - 1.5 LSB
+     - 0.44 (slow_cold), 0.73 (tt), 1.13 LSB (fast_hot)
+     - all three
+     - extracted core
+     - conversion_fast
+   * - conversion_slow_hot: nine levels, slow mode
+     - 1.5 LSB
+     - 0.81 (tt), 1.00 (ss, 1.62 V), 1.00 LSB (ff, 1.98 V)
+     - all three at 105 C
+     - extracted core
+     - conversion_slow
+   * - offset: mid-scale transition, 20 mismatch samples
+     - 25 mV at 3 sigma
+     - -9.0 to +3.3 mV (mean +/- 3 sigma)
+     - tt
+     - extracted core
+     - offset
+   * - current_fast
+     - 300 uA
+     - 94.4 uA
+     - tt
+     - extracted core, transistor logic
+     - current
+   * - current_slow (stretch 25 uA)
+     - 40 uA
+     - 16.2 uA
+     - tt
+     - extracted core, transistor logic
+     - current
+   * - settling: 40 ns after a Vref/4 step
+     - 1 mV
+     - 0.42 mV
+     - slow_cold
+     - extracted core
+     - settling
+   * - phase_margin_fast, integrate configuration
+     - 55 deg
+     - 75.1 deg (worst, slow_cold)
+     - all three
+     - OTA schematic
+     - stability
+   * - phase_margin_slow, integrate configuration
+     - 55 deg
+     - 73.7 deg (worst, fast_hot)
+     - all three
+     - OTA schematic
+     - stability
+   * - sndr_model at -0.5 dBFS (stretch 46 dB)
+     - 43 dB
+     - 44.3 (tt), 45.3 (slow_cold), 43.1 dB (fast_hot)
+     - all three
+     - model, parameters from the extracted core
+     - model
+   * - model_agreement: model against transistors, nine levels
+     - 1 LSB
+     - 1 LSB at every corner
+     - all three
+     - model and extracted core
+     - model
+   * - logic_bench: failures around the model
+     - 0
+     - 0
+     - none
+     - RTL in Icarus
+     - logic_bench
+   * - logic_reset: unknown outputs after reset
+     - 0
+     - 0
+     - none
+     - RTL and synthesised gates in Icarus
+     - logic_reset
+   * - logic_route: routing violations
+     - 0
+     - 0
+     - none
+     - OpenROAD flow, sky130hd
+     - logic_flow
+   * - logic_setup_slack, 5 % derate
+     - 0 ns
+     - 0.47 ns (worst of ss_n40C_1v60 and ff_n40C_1v95)
+     - flow's own
+     - routed sar_ctrl
+     - logic_flow
+   * - logic_hold_slack, 5 % derate
+     - 0 ns
+     - 0.149 ns (worst of the two)
+     - flow's own
+     - routed sar_ctrl
+     - logic_flow
+   * - first_step_down, first_step_up (own rows)
+     - 250 mV +/- 10 mV
+     - -248.4, +248.9 mV
+     - slow_cold
+     - extracted core
+     - settling
+   * - summing_residue (own row)
+     - 0.2 mV
+     - -0.145 (tt), -0.187 (slow_cold), +0.155 mV (fast_hot)
+     - all three
+     - extracted core
+     - summing
+   * - current_code_fast, current_code_slow (own rows)
+     - 136 to 140
+     - 139, 139
+     - tt
+     - extracted core, transistor logic
+     - current
+   * - overrange_high, overrange_low, overrange_recovery (own rows)
+     - 255, 0, 1 code
+     - 255, 0, 0 codes
+     - fast_hot
+     - extracted core
+     - overrange
+   * - halving (drawn core's own row)
+     - 0.2 LSB
+     - 0.178 LSB (worst, fast_hot)
+     - all three
+     - extracted core alone
+     - halving
+   * - s_node_spread (drawn core's own row)
+     - 1 %
+     - 0.55 %
+     - one extraction
+     - extracted core
+     - s_nodes
+
+The stretch rows: sndr_model_stretch (46 dB) is missed at every corner, by 0.7 dB at
+slow_cold and 2.9 dB at fast_hot, and current_slow_stretch (25 uA) is met. dac_core is DRC- and
+LVS-clean in the same run. The four planted faults are each caught: the S1 and S2 lanes swapped in
+the layout (LVS), the S2 share dummy at full size (halving row), the S2 and S4 resets closing
+before the U select (summing row), and a warm-up count one short in sar_ctrl (logic_bench).
+
+For a full-scale sine (0.499 V amplitude) the model gives 42.0 (tt), 43.5 (slow_cold) and
+39.2 dB (fast_hot), because the steps' gain error of 0.6 to 0.7 % shortens the span and the peaks
+clip (model rerun at that amplitude on block runs of this core made before the comparator
+ramp of the model testbench was shortened). The model's SNDR with the S2
+share dummy at full size was 43.15 dB at tt (44.3 dB without it), and its codes then differed
+from the transistors' by 3 LSB (model testbench at tt on a copy with that fault, run once).
 
 Area
 ----
@@ -155,7 +312,36 @@ by sar/area.py: each transistor and resistor takes its channel and contacts, fou
 wiring and wells, each MIM its plate, and kit cells their Liberty area at 70 % utilisation.
 sar_ctrl is the placed block of the OpenROAD flow.
 
-@area@
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - How
+   * - dac_core
+     - 16 552 um2 (103.0 x 160.7 um)
+     - drawn, its layout's bounding box
+   * - ota
+     - 3 630 um2
+     - estimate from its devices
+   * - comparator
+     - 330 um2
+     - estimate from its devices
+   * - phase_gen
+     - 620 um2
+     - estimate from its 60 kit cells
+   * - sar_ctrl
+     - 4 900 um2 (70 x 70 um)
+     - die of the OpenROAD flow, 47 % of its core used after routing
+   * - top level (decoupling, the OTA input filter)
+     - 4 630 um2
+     - estimate from its devices
+   * - total
+     - about 0.031 mm2
+     - without the wiring between blocks
+
+The estimates come from `make area`. The decoupling capacitors of the top level are MIM and can
+sit over the other blocks, so the total is an upper bound for the blocks themselves.
 
 Noise budget
 ------------
@@ -164,17 +350,79 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 figure below is an estimate. The model testbench prints each term at its corner and draws it
 from fixed seeds in the model.
 
-@noise@
+.. list-table:: Input-referred noise, rms
+   :header-rows: 1
+
+   * - Term
+     - How it reaches the last decision
+     - tt
+     - fast_hot
+   * - quantisation
+     - 1 LSB over the square root of 12
+     - 1.128 mV
+     - 1.128 mV
+   * - sampling and sharing kT/C
+     - recursion 0.75 k + 2^-(k+1) of kT/C for a 100 fF unit, 6.00 kT/C at clock 8 (sar/noise.py)
+     - 0.50 mV
+     - 0.56 mV
+   * - noise frozen on Caz and A
+     - kT/Caz with Caz = 400 fF, on Vo at sampling and half of it at each of 7 integrations
+       (gain 4.5)
+     - 0.46 mV
+     - 0.51 mV
+   * - OTA noise frozen as each U plate leaves A
+     - follower's .noise, scaled to the integrate configuration's feedback factor 0.55 and by
+       Cu/Cint, over 7 integrations
+     - 0.45 mV
+     - 0.55 mV
+   * - OTA output noise and comparator noise at each decision
+     - follower's .noise scaled up by 1/sqrt(0.55), and the comparator's integrating preamp,
+       4 kT / (preamp gain x 20 fF)
+     - 0.66 mV
+     - 0.80 mV
+   * - total
+     -
+     - 1.54 mV (SNR 46.7 dB at -0.5 dBFS)
+     - 1.67 mV (SNR 46.0 dB)
+
+The rest of the gap to the model's SNDR is static: the step gain error, the reset levels of the
+two pairs (doc/notes/s4-reset-residue.rst) and the halving errors, each taken from the model
+testbench's step runs. Capacitor mismatch of the units (cap_mim_m3_1, 0.066 % for 100 fF) is
+drawn once with a fixed seed. By the bound of the reference paper (Section 3.2, equation 17,
+|e|/Vref of about 0.676 sigma_u/C_u, sar/mismatch.py) it is worth 0.45 mV, and 0.66 mV with
+every deviation at its worst against the code (1.008 times the largest deviation at 8 bits).
 
 Known limits
 ------------
 
-@limits@
+- Slow mode at ff, 1.62 V and 105 C, a crossing of the specification's ranges outside the
+  sign-off corners, converts the nine levels with 1.71 LSB against 1.5 LSB (doc/crossings.rst).
+  The junctions on A leak charge out of Cint, and the step errors of the S4 reset remain once
+  that drift is balanced (doc/notes/slow-mode-a-leakage.rst).
+- The S1-S2 share gate and the S2 reset leak 45.7 and 36.5 pA at ff, 105 C and 1.62 V, above the
+  plan's 10 pA for an S node (doc/switches.rst).
+- S4 keeps more charge from its reset than S2, because RS falls before RS_B rises. The model's
+  SNDR at fast_hot meets 43 dB by 0.1 dB.
+- The model testbench characterises the fast bias only. The model carries a leakage drift of Vo,
+  but the testbench gives it none, so the model says nothing of the slow mode.
+- The model agrees with the transistors within 1 LSB on the nine levels, which is the limit of
+  its row, at every corner.
+- The logic's timing uses the kit's nearest Liberty corners, ss at -40 C and 1.60 V and ff at
+  -40 C and 1.95 V, with no 105 C or 1.98 V file in the kit.
+- The extraction gives one joined-terminal dummy on a node the whole node's diffusion area, which
+  counts some junction areas twice on A (doc/crossings.rst).
+- Every result assumes VIN driven through 1 kohm or less, the references and VCM through 20 ohm,
+  and IBIAS at 5 uA.
 
 Plots
 -----
 
-The plots are made by doc/plots.py (`make plots`) from the run folders of `signoff run`.
+The plots are made by doc/plots.py (`make plots`) from the run folders of the same
+`signoff run`, and the layout picture by layout/plot.py from the drawn core. The first shows each
+nine-level code against the least-squares line (conversion_fast), the second the first
+integration of the settling testbench at slow_cold, the third the OTA's loop gain in the
+integrate configuration (stability), and the fourth the model's spectrum at fast_hot, its worst
+corner.
 
 .. image:: nine_levels.png
 .. image:: settling.png

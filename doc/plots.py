@@ -49,14 +49,15 @@ def nine_levels(spec, out):
 
 def settling(spec, out):
     time, values = columns(spec / "settling" / "slow_cold" / "settling_wave.txt")
-    start = 12.9e-6
-    window = (time > start) & (time < start + 0.25e-6)
+    # the first integration of the second conversion starts at 13.5 us (1 us clock)
+    start = 13.45e-6
+    window = (time > start) & (time < start + 0.15e-6)
     figure, axes = plt.subplots(figsize=(6, 3.2))
     axes.plot(1e9 * (time[window] - start), values[window, 0], label="D7 = 1 (U4)")
     axes.plot(1e9 * (time[window] - start), values[window, 1], label="D7 = 0 (U2)")
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("Vo (V)")
-    axes.set_title("First integration, ss, 1.62 V, -40 C, extracted core")
+    axes.set_title("First integration, fast bias, ss, 1.62 V, -40 C, extracted core")
     axes.legend(fontsize=8)
     save(figure, out / "settling.png")
 
@@ -105,7 +106,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default="build/signoff/sar_adc/spec", help="spec folder of the run")
     parser.add_argument("--out", default="doc")
-    parser.add_argument("--model-corner", default="slow_cold")
+    parser.add_argument("--model-corner", default="fast_hot")
     args = parser.parse_args(argv)
     spec, out = Path(args.runs), Path(args.out)
     nine_levels(spec, out)

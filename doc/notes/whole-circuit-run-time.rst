@@ -85,3 +85,27 @@ a decision there, and its row figure is 0.70 LSB against 0.73 LSB for the refere
 budget stays open (pending row ci_cpu_budget).
 
 The run-time table of the README gives the CI run that followed.
+
+With the model testbench
+------------------------
+
+The model testbench runs the transistor nine levels itself at each corner, with its block runs
+(integrator steps, comparator, OTA noise) two ngspice runs at a time beside them. It took 12.2 to
+12.7 minutes a corner in CI. The first clean-clone run with it took 207 CPU-minutes and
+32.3 minutes, and the current testbench, which then ran beside the three model runs, was stopped
+at its 15-minute limit. With 20 minutes for the current testbench the next run passed in 205
+CPU-minutes and 32.9 minutes, the current testbench taking 15.4 minutes (README, run time).
+
+The comparator run of the model testbench was cut from a 120-clock ramp at a 0.05 ns step to
+60 clocks at 0.1 ns, which took it from about 2 minutes to under one, and moved the comparator's
+offset from 0.13 to 0.00 mV (within the 0.27 mV of its ramp) and its preamp gain by 0.6 %.
+
+signoff runs the rows in the order of the locked limits, so the model runs start after the
+whole-circuit runs and set the end of the run. A count of the same runs with their measured
+times and a machine that slows each run by up to 1.6 times when eight share it gave 32.8
+minutes at eight runs at a time and 34 to 39 minutes at seven to five, with less CPU time, so
+neither the wall time nor the CPU time of the plan is met by the number of runs at a time alone.
+
+The model's nine codes at tt (12 42 71 101 128 159 188 217 247) match the transistor run of the
+same CI run except at level 128, where the transistors give 129. The tight reference run above,
+made on the core with the 1.0 um S4 dummy, also gave 129 there.

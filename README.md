@@ -38,28 +38,38 @@ phase_gen and the kit cells are their transistor netlists, with estimated wire l
 its RTL in Icarus except in the current testbench, which runs its synthesised transistors. Rows
 not met yet, and parts not built yet, are listed in signoff/pending.
 
-| Row | Limit | Result | Corner | Run |
-|---|---|---|---|---|
-| conversion_tt: nine levels, fast mode | 1.5 LSB | 0.70 LSB | tt | conversion_fast |
-| conversion_fast | 1.5 LSB | 0.44 LSB at slow_cold, 0.70 LSB at tt, 1.17 LSB at fast_hot | all three | conversion_fast |
-| conversion_slow_hot: nine levels, slow mode at 105 C | 1.5 LSB | 1.06 LSB (tt), 1.00 LSB (ss, 1.62 V), 1.11 LSB (ff, 1.98 V) | all three at 105 C | conversion_slow |
-| offset: mid-scale transition, 20 mismatch samples | 25 mV at 3 sigma | -8.9 to +3.1 mV at mean +/- 3 sigma (samples -7.5 to -0.5 mV) | tt | offset |
-| current_fast | 300 uA | 94.6 uA (VDDA 74.7, VDDD 14.8, IBIAS 5.0) | tt | current |
-| current_slow (stretch 25 uA) | 40 uA | 16.2 uA (VDDA 9.8, VDDD 1.5, IBIAS 5.0) | tt | current |
-| settling: 40 ns after a Vref/4 step | 1 mV | 0.42 mV (last exit from 1 mV at 36.6 ns) | slow_cold | settling |
-| phase_margin_fast, integrate (OTA schematic) | 55 deg | 75.1 deg (worst) | all three | stability |
-| phase_margin_slow, integrate (OTA schematic) | 55 deg | 73.7 deg (worst) | all three | stability |
-| first_step_down, first_step_up (own rows) | 250 mV +/- 10 mV | -248.4 mV, +248.9 mV | slow_cold | settling |
-| summing_residue (own row) | 0.2 mV | -0.181 mV (slow_cold), -0.144 mV (tt), +0.153 mV (fast_hot) per integration | all three | summing |
-| current_code_fast, current_code_slow (own rows, transistor logic) | 136 to 140 | 139, 140 | tt | current |
-| overrange_high, overrange_low, overrange_recovery (own rows) | 255, 0, 1 code | 255, 0, 0 codes | fast_hot | overrange |
-| halving (dac_core, own row) | 0.2 LSB | 0.143 LSB (worst, 0.116 to 0.143) | all three | halving |
-| s_node_spread (dac_core, own row) | 1 % | 0.55 % | one extraction | s_nodes |
-| sndr_model, model_agreement, logic rows | | not built yet (pending) | | |
+| Row | Limit | Result | Corner | Source | Run |
+|---|---|---|---|---|---|
+| conversion_tt: nine levels, fast mode | 1.5 LSB | 0.73 LSB | tt | extracted core | conversion_fast |
+| conversion_fast | 1.5 LSB | 0.44 LSB at slow_cold, 0.73 LSB at tt, 1.13 LSB at fast_hot | all three | extracted core | conversion_fast |
+| conversion_slow_hot: nine levels, slow mode at 105 C | 1.5 LSB | 0.81 LSB (tt), 1.00 LSB (ss, 1.62 V), 1.00 LSB (ff, 1.98 V) | all three at 105 C | extracted core | conversion_slow |
+| offset: mid-scale transition, 20 mismatch samples | 25 mV at 3 sigma | -9.0 to +3.3 mV at mean +/- 3 sigma | tt | extracted core | offset |
+| current_fast | 300 uA | 94.4 uA (VDDA 74.7, VDDD 14.7, IBIAS 5.0) | tt | extracted core, transistor logic | current |
+| current_slow (stretch 25 uA) | 40 uA | 16.2 uA (VDDA 9.8, VDDD 1.5, IBIAS 5.0) | tt | extracted core, transistor logic | current |
+| settling: 40 ns after a Vref/4 step | 1 mV | 0.42 mV | slow_cold | extracted core | settling |
+| phase_margin_fast, integrate | 55 deg | 75.1 deg (worst) | all three | OTA schematic | stability |
+| phase_margin_slow, integrate | 55 deg | 73.7 deg (worst) | all three | OTA schematic | stability |
+| sndr_model, -0.5 dBFS (stretch 46 dB) | 43 dB | 44.3 dB (tt), 45.3 dB (slow_cold), 43.1 dB (fast_hot) | all three | model, parameters from the extracted core | model |
+| model_agreement | 1 LSB | 1 LSB at every corner | all three | model against extracted core | model |
+| logic_bench | 0 failures | 0 | none | RTL in Icarus | logic_bench |
+| logic_reset | 0 unknown outputs | 0 | none | RTL and synthesised gates in Icarus | logic_reset |
+| logic_route | 0 | 0 | none | OpenROAD flow | logic_flow |
+| logic_setup_slack, logic_hold_slack (5 % derate) | 0 ns | 0.47 ns, 0.149 ns | ss_n40C_1v60 and ff_n40C_1v95 | routed sar_ctrl | logic_flow |
+| first_step_down, first_step_up (own rows) | 250 mV +/- 10 mV | -248.4 mV, +248.9 mV | slow_cold | extracted core | settling |
+| summing_residue (own row) | 0.2 mV | -0.187 mV (slow_cold), -0.145 mV (tt), +0.155 mV (fast_hot) per integration | all three | extracted core | summing |
+| current_code_fast, current_code_slow (own rows, transistor logic) | 136 to 140 | 139, 139 | tt | extracted core, transistor logic | current |
+| overrange_high, overrange_low, overrange_recovery (own rows) | 255, 0, 1 code | 255, 0, 0 codes | fast_hot | extracted core | overrange |
+| halving (dac_core, own row) | 0.2 LSB | 0.178 LSB (worst, 0.124 to 0.178) | all three | extracted core alone | halving |
+| s_node_spread (dac_core, own row) | 1 % | 0.55 % | one extraction | extracted core | s_nodes |
 
-dac_core is DRC- and LVS-clean in the same run, and its planted fault (S lanes swapped) is caught
-by LVS. current_code_slow sits on its upper bound, 140, one code above the fast-mode code of the
-same run; the cause of that code has not been looked into.
+dac_core is DRC- and LVS-clean in the same run. The four planted faults are caught: the S lanes
+swapped (LVS), the S2 share dummy at full size (halving), the S2 and S4 resets before the U select
+(summing) and a warm-up count one short in sar_ctrl (logic_bench). The datasheet
+(doc/datasheet.rst) gives the same rows with the noise budget and the known limits.
+
+Both modes of the current testbench convert the centre of code 138 as 139 with the synthesised
+logic, one code above, as the nine-level runs at tt sit 1 to 2 codes above their levels before
+offset and gain are removed.
 
 Block figures that no row holds, from the same runs: auto-zero phase margin 58.3 deg or more and
 OTA crossover 61 to 64 MHz in fast mode (stability), input-pair tail at 0.49 V at slow_cold
@@ -69,8 +79,9 @@ OTA crossover 61 to 64 MHz in fast mode (stability), input-pair tail at 0.49 V a
 At the crossings of the specification's ranges (`make crossings`, doc/crossings.rst) every block
 figure holds, and so do the fast-mode nine levels. The slow-mode nine levels at ff, 1.62 V and
 105 C give 1.71 LSB against 1.5: the n+ junctions on A take charge from Cint over the 10 us of a
-slow conversion (doc/notes/slow-mode-a-leakage.rst). That case is listed in signoff/pending, as
-is the extraction's double count of some junction areas.
+slow conversion, and once that drift is balanced the step errors of the S4 reset remain
+(doc/notes/slow-mode-a-leakage.rst, doc/notes/s4-reset-residue.rst). That case is listed in
+signoff/pending, as is the extraction's double count of some junction areas.
 
 ## Getting started
 
@@ -169,31 +180,33 @@ not drawn.
 
 Measured on a clean clone of main with a copy of shared/ beside it: `git clone`, then
 `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on the 8-core machine, alone on it.
-The run below is of commit dec5811, which differs from this README's commit in documents and the
-text of one row of signoff/pending only.
-signoff runs eight testbench runs at a time, one ngspice thread each. Wall and CPU time are
+The run below is of commit 188d6ef, which differs from this README's commit in documents and
+the datasheet's plots only. signoff runs eight testbench runs at a time, one ngspice thread each,
+and the model testbench runs two of its own decks at once. Wall and CPU time are
 /usr/bin/time's elapsed time and its user plus system time of all children. The time of a run
-is from its command file to the last write of its log, with eight runs sharing the machine.
+is from its command file to the last write of its log, with eight or more runs sharing the
+machine.
 
 | Bench | Runs in `signoff run` | Time per run |
 |---|---|---|
-| conversion_fast | 3 corners | 10.8 min (tt), 10.4 min (slow_cold), 10.0 min (fast_hot) |
-| conversion_slow | 3 corners at 105 C | 10.9 min (tt), 10.3 min (ss), 11.2 min (ff) |
-| current | 1 (both modes, transistor logic) | 12.2 min |
-| offset | 20 samples at tt | 1.4 to 2.3 min, 38.0 min in all |
-| overrange | 1 (fast_hot) | 4.7 min |
-| settling | 1 (slow_cold) | 6.3 min |
-| summing | 3 corners | 2.5 to 2.6 min |
+| conversion_fast | 3 corners | 14.4 min (tt), 13.2 min (slow_cold), 13.1 min (fast_hot) |
+| conversion_slow | 3 corners at 105 C | 14.2 min (tt), 13.8 min (ss), 14.5 min (ff) |
+| model (block runs, transistor nine levels, the model) | 3 corners | 12.7 min (tt), 12.3 min (slow_cold), 12.2 min (fast_hot) |
+| current | 1 (both modes, transistor logic) | 15.4 min |
+| offset | 20 samples at tt | 1.8 to 3.3 min, 45.5 min in all |
+| overrange | 1 (fast_hot) | 5.6 min |
+| settling | 1 (slow_cold) | 8.9 min |
+| summing | 3 corners | 4.7 to 5.3 min |
 | stability | 3 corners | 0.1 min |
-| planted fault (summing at 3 corners) | 3 | 2.4 to 2.5 min |
-| dac_core: DRC, LVS, extraction, halving at 3 corners, s_nodes, planted fault | | under 0.2 min in all |
+| logic_bench, logic_reset, logic_flow | 1 each | 0.1, 0.0 and 1.4 min |
+| planted faults (summing at 3 corners, logic_bench) | 4 | 2.2 min in all |
+| dac_core: DRC, LVS, extraction, halving at 3 corners, s_nodes, two planted faults | | under 0.3 min in all |
 
-The whole `.ci/run` took 27.1 minutes of wall time and 138 CPU-minutes (8232 s user and 54 s
-system). No run took more than 15 minutes and the wall time is within the plan's 30 minutes on 8
-cores, but the CPU time is over the plan's 130 CPU-minutes (pending row ci_cpu_budget). The
-budget is meant for a machine that may have only 2 cores: there the same 138 CPU-minutes need at
-least 69 minutes of wall time if its cores match this machine's, within CI's 120 minutes but with
-less room than the budget leaves. The CPU time varies from run to run on this machine. Other
-clean-clone runs of the same testbenches took 121, 126, 127, 128, 133, 133, 148 and 155
-CPU-minutes (24.0 to 29.6 minutes of wall time). Eight runs at once each take about 1.6 times the
-CPU time of a run alone, and cheaper tolerances moved codes (doc/notes/whole-circuit-run-time.rst).
+The whole `.ci/run` took 32.9 minutes of wall time and 205 CPU-minutes (12191 s user and 88 s
+system), against the plan's 30 minutes on 8 cores and 180 CPU-minutes, and the current
+testbench took 15.4 minutes against 15 a run, so its time limit is 20 minutes (pending row
+ci_cpu_budget). On a 2-core machine the same CPU time needs at least 103 minutes of wall time if
+its cores match this machine's, inside CI's 120 minutes. A run takes about 1.6 times its CPU time
+alone when eight share the machine, so the CPU time varies from run to run: the run of the
+commit before, with the current testbench stopped at its old 15-minute
+limit, took 207 CPU-minutes and 32.3 minutes (doc/notes/whole-circuit-run-time.rst).
