@@ -139,12 +139,12 @@ of FAST gives no EOC, because it still ran on the old bias.
 Results
 -------
 
-Every figure comes from the clean-clone run of `.ci/run` recorded in the README (commit 188d6ef), that
-is `signoff run` on signoff/sar_adc.toml and signoff/dac_core.toml. Source says which view of the circuit made it: in every
-testbench that holds dac_core the drawn layout is simulated, extracted with its wiring
-capacitance, and the OTA, the comparator, phase_gen and the kit cells are their transistor
-netlists with estimated wire loads (extracted core). The stability testbench holds the OTA
-schematic alone. The model rows come from the real-number model, whose parameters the model
+Every figure comes from the clean-clone run of `.ci/run` recorded in the README (commit 188d6ef),
+that is `signoff run` on signoff/sar_adc.toml and signoff/dac_core.toml. Source says which view of
+the circuit made it. In every testbench that holds dac_core the drawn layout is simulated,
+extracted with its wiring capacitance, and the OTA, the comparator, phase_gen and the kit cells are
+their transistor netlists with estimated wire loads (extracted core). The stability testbench holds
+the OTA schematic alone. The model rows come from the real-number model, whose parameters the model
 testbench takes from its own runs of the extracted core at the same corner. The logic rows come
 from RTL simulation in Icarus and the OpenROAD flow.
 
@@ -300,9 +300,12 @@ before the U select (summing row), and a warm-up count one short in sar_ctrl (lo
 For a full-scale sine (0.499 V amplitude) the model gives 42.0 (tt), 43.5 (slow_cold) and
 39.2 dB (fast_hot), because the steps' gain error of 0.6 to 0.7 % shortens the span and the peaks
 clip (model rerun at that amplitude on block runs of this core made before the comparator
-ramp of the model testbench was shortened). The model's SNDR with the S2
-share dummy at full size was 43.15 dB at tt (44.3 dB without it), and its codes then differed
-from the transistors' by 3 LSB (model testbench at tt on a copy with that fault, run once).
+ramp of the model testbench was shortened).
+
+With the S2 share dummy at full size the model's SNDR was 43.15 dB at tt against 44.2 dB
+without it, and its codes then differed from the transistors' by 3 LSB. Both are single runs of
+the model testbench at tt, on a copy with that fault and on the core as built, made before the
+comparator ramp was shortened.
 
 Area
 ----

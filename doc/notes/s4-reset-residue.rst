@@ -2,10 +2,10 @@ S4 kept charge from its reset
 =============================
 
 The first model runs gave 41.7 dB at tt and 38.8 dB at fast_hot for a full-scale sine, and the
-model's own terms showed why. The step runs of the model bench (benches/model/steps.sp, extracted core, phases
-from phase_gen) read the charge of both transfer units before every integration, and a fit of
-each pair's chain a[j + 1] = level + ratio * (a[j] - level) gave the level that the unit keeps
-after its reset to VCM:
+model's own terms showed why. The step runs of the model bench (benches/model/steps.sp, extracted
+core, phases from phase_gen) read the charge of both transfer units before every integration, and a
+fit of each pair's chain a[j + 1] = level + ratio * (a[j] - level) gave the level that the unit
+keeps after its reset to VCM:
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,9 @@ saw S4 within about 1 mV of VCM. A skew of 0.1 to 0.2 ns put into that row's pha
 reproduce the in-situ level, so edge rate and order together set it.
 
 Widening the S4 reset's PMOS dummy (and its static copy on S3) moved S4 down. The model's SNDR
-below is at -0.5 dBFS, with the parameters of each step run and the other block runs of the
-same corner on the half-size design, seeds 1 to 3. The halving row is that of signoff/dac_core.toml at the same corner.
+below is at -0.5 dBFS, with the parameters of each step run and the other block runs of the same
+corner on the half-size design, seeds 1 to 3. The halving row is that of signoff/dac_core.toml at
+the same corner.
 
 .. list-table::
    :header-rows: 1

@@ -27,7 +27,8 @@ each DRC- and LVS-clean with the halving row met:
    middle of the row, joined by one strap with a single drop to A. The U buses kept their
    length, A grew to 40.4 fF, and the summing residue stayed within the row (-0.188, -0.149 and
    +0.121 mV at slow_cold, tt and fast_hot). The median drift fell to 0.07 mV/us at 1.62 V and
-   0.01 mV/us at 1.98 V. The crossing at 1.62 V gave 1.44 LSB. But conversion_slow at ff, 1.98 V, 105 C, a sign-off corner, went from
+   0.01 mV/us at 1.98 V. The crossing at 1.62 V gave 1.44 LSB. But conversion_slow at ff,
+   1.98 V, 105 C, a sign-off corner, went from
    1.11 to 1.67 LSB, against the 1.5 LSB row.
 
 Neither form was kept, and the core is as it was before them. The second form shows that the
@@ -41,7 +42,8 @@ code at four levels, so the error is small in volts and lies near several decisi
 
 Step errors. Vo was written out in copies of the nine-level decks (fast mode at tt and fast_hot
 on the core as built, slow mode at fast_hot on the second form with and without its pfets), and
-the move of each integration was split into up and down steps. Each step misses Vref/2^(k+1) by a common part c and by a shortfall m in size
+the move of each integration was split into up and down steps. Each step misses Vref/2^(k+1)
+by a common part c and by a shortfall m in size
 (an up step by c - m, a down step by c + m). m is 0.5 to 0.7 % of the step plus about 0.6 mV, so
 the last step (3.9 mV) is about 15 % short. c is +0.4 to +0.6 mV per integration at tt and +0.6
 to +1.3 mV at fast_hot. Both are the same in fast and slow mode, so they, and not leakage, are

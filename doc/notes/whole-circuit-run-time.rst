@@ -45,7 +45,8 @@ The CI runs after that still took 126 to 155 CPU-minutes. Most of a whole-circui
 evaluating its transistors at each time point, about 790 in the RTL form, and about 640 of them
 are kit cells (404 in phase_gen, 224 in the loads and buffers around the RTL). About 85 % of the
 time points fall in the 10 ns after each clock edge, where the logic switches, so the maximum
-step hardly matters outside slow mode and the settling testbench. Eight runs at once also take about 1.6 times the
+step hardly matters outside slow mode and the settling testbench. Eight runs at once also take
+about 1.6 times the
 CPU time of one run alone on this machine (copies of one offset sample took 58 s alone and 95 s
 each with eight at once).
 
@@ -94,7 +95,9 @@ The model testbench runs the transistor nine levels itself at each corner, with 
 12.7 minutes a corner in CI. The first clean-clone run with it took 207 CPU-minutes and
 32.3 minutes, and the current testbench, which then ran beside the three model runs, was stopped
 at its 15-minute limit. With 20 minutes for the current testbench the next run passed in 205
-CPU-minutes and 32.9 minutes, the current testbench taking 15.4 minutes (README, run time).
+CPU-minutes and 32.9 minutes, the current testbench taking 15.4 minutes (README, run time). A
+run of the next commit, with documents changed only, took 204 CPU-minutes and 35.9 minutes and
+gave the same figures.
 
 The comparator run of the model testbench was cut from a 120-clock ramp at a 0.05 ns step to
 60 clocks at 0.1 ns, which took it from about 2 minutes to under one, and moved the comparator's

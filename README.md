@@ -86,7 +86,8 @@ signoff/pending, as is the extraction's double count of some junction areas.
 ## Getting started
 
 Two commands on a fresh machine with the tools of the chip image (ngspice, Icarus Verilog, Yosys,
-the sky130A PDK under `$PDK_ROOT`, gdstk, and signoff):
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, gdstk,
+and signoff):
 
 ```
 make demo     # converts the nine levels in fast mode at tt and prints the codes
@@ -97,7 +98,8 @@ make check    # pytest, then signoff run on every configuration in signoff/
 runs the whole circuit at tt, which takes about 10 CPU-minutes. `make check` is what CI runs
 (.ci/run installs pytest and gdstk first). `make layout` writes build/gds/dac_core.gds, and
 `make crossings`, `make mismatch` and `make long_reset` repeat the one-off runs recorded in
-doc/crossings.rst.
+doc/crossings.rst. The logic's own checks also run alone: `python3 benches/logic/run.py bench`
+or `reset` after `make logic`, and `python3 flow/run.py`, which works in build/flow.
 
 signoff is a tool that this project needs: it runs the testbenches at the corners of the
 specification and holds every figure to its row. Only a run whose last line is SIGNOFF PASS is
@@ -120,7 +122,9 @@ its outputs. Each output reaches phase_gen and the pins through a kit buf_1, and
 loaded by the kit cells that take it in the synthesised netlist. The clock-to-output time is
 0.37 ns against 0.31 ns on transistors. At tt conversion_fast gave the same nine codes in both
 forms, in a third of the CPU time. The logic's timing over the corners is left to the static
-timing of the flow, which is not built yet.
+timing of the routed block (logic_flow): at the kit's slow and fast Liberty corners every output
+that phase_gen gates with its delayed clock settles within that delay, with 0.47 ns of setup
+slack and 0.149 ns of hold slack at the worst of the two.
 
 d_cosim prints "XSPICE time is behind vtime" 5 to 67 times in a nine-level run. In the runs read
 for this (the crossing runs of doc/crossings.rst), Icarus was ahead of ngspice by at most 4.2 ps
@@ -209,4 +213,6 @@ ci_cpu_budget). On a 2-core machine the same CPU time needs at least 103 minutes
 its cores match this machine's, inside CI's 120 minutes. A run takes about 1.6 times its CPU time
 alone when eight share the machine, so the CPU time varies from run to run: the run of the
 commit before, with the current testbench stopped at its old 15-minute
-limit, took 207 CPU-minutes and 32.3 minutes (doc/notes/whole-circuit-run-time.rst).
+limit, took 207 CPU-minutes and 32.3 minutes, and the run of commit 531a4b3, which differs
+from 188d6ef in documents and plots only, took 204 CPU-minutes and 35.9 minutes with every
+figure the same (doc/notes/whole-circuit-run-time.rst).
