@@ -4,7 +4,6 @@
 import argparse
 import math
 import numbers
-import os
 import re
 import sys
 from pathlib import Path
@@ -97,16 +96,11 @@ def read_codes(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("codes", nargs="?", help="code file, default $SIGNOFF_DIR/codes.txt")
+    parser.add_argument("codes", help="code file, one code a line")
     parser.add_argument("--cycles", type=int, required=True, help="sine periods in the record")
     args = parser.parse_args(argv)
-    path = args.codes
-    if path is None:
-        if "SIGNOFF_DIR" not in os.environ:
-            parser.error("no code file given and SIGNOFF_DIR is not set")
-        path = Path(os.environ["SIGNOFF_DIR"]) / "codes.txt"
     try:
-        codes = read_codes(path)
+        codes = read_codes(args.codes)
         values = figures(codes, args.cycles)
     except SpectrumError as error:
         print(f"spectrum: {error}", file=sys.stderr)

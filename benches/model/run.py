@@ -10,6 +10,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
@@ -27,6 +29,8 @@ set ngbehavior=hsa
 """
 
 UNIT_F = 100e-15
+# Cint is two units
+UNIT_PER_CINT = 0.5
 CAZ_F = 400e-15
 # Feedback factor of the integrate configuration. Against the follower, the loop's bandwidth
 # falls by it and its noise gain rises by its inverse, so the output noise grows by 1/sqrt(FEEDBACK)
@@ -133,24 +137,22 @@ def read_figures(folder, names):
     return {name: values[name] for name in names}
 
 
+def least_squares(rows, values):
+    rows = np.asarray(rows, dtype=float)
+    if np.linalg.matrix_rank(rows) < rows.shape[1]:
+        raise BenchError("fit is singular")
+    return np.linalg.lstsq(rows, np.asarray(values, dtype=float), rcond=None)[0].tolist()
+
+
 def fit_steps(charges, steps):
     """Least squares of step - charge/2 against charge/2, its sign and a constant."""
     rows = [(charge / 2, math.copysign(1.0, charge), 1.0) for charge in charges]
-    errors = [step - charge / 2 for charge, step in zip(charges, steps)]
-    normal = [[sum(row[i] * row[j] for row in rows) for j in range(3)] for i in range(3)]
-    right = [sum(row[i] * error for row, error in zip(rows, errors)) for i in range(3)]
-    return solve(normal, right)
+    return least_squares(rows, [step - charge / 2 for charge, step in zip(charges, steps)])
 
 
 def fit_line(x, y):
     """Slope and intercept of y against x."""
-    count = len(x)
-    mean_x, mean_y = sum(x) / count, sum(y) / count
-    spread = sum((value - mean_x) ** 2 for value in x)
-    if spread == 0:
-        raise BenchError("line fit over equal values")
-    slope = sum((a - mean_x) * (b - mean_y) for a, b in zip(x, y)) / spread
-    return slope, mean_y - slope * mean_x
+    return least_squares([(value, 1.0) for value in x], y)
 
 
 def fit_chain(charges, selected):
@@ -161,25 +163,8 @@ def fit_chain(charges, selected):
     """
     rows = [(charge, 1.0 if chosen else 0.0, 0.0 if chosen else 1.0)
             for charge, chosen in zip(charges[:-1], selected)]
-    normal = [[sum(row[i] * row[j] for row in rows) for j in range(3)] for i in range(3)]
-    right = [sum(row[i] * after for row, after in zip(rows, charges[1:])) for i in range(3)]
-    ratio, offset_selected, offset_idle = solve(normal, right)
+    ratio, offset_selected, offset_idle = least_squares(rows, charges[1:])
     return ratio, offset_selected / (1 - ratio), offset_idle / (1 - ratio)
-
-
-def solve(matrix, right):
-    size = len(right)
-    augmented = [list(matrix[i]) + [right[i]] for i in range(size)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(augmented[row][column]))
-        if abs(augmented[pivot][column]) < 1e-12:
-            raise BenchError("step fit is singular")
-        augmented[column], augmented[pivot] = augmented[pivot], augmented[column]
-        for row in range(size):
-            if row != column:
-                scale = augmented[row][column] / augmented[column][column]
-                augmented[row] = [a - scale * b for a, b in zip(augmented[row], augmented[column])]
-    return [augmented[i][size] / augmented[i][i] for i in range(size)]
 
 
 def parameters(steps, comparator, ota, temperature_c):
@@ -224,7 +209,7 @@ def parameters(steps, comparator, ota, temperature_c):
     }
     noise_terms = {
         "az_noise_v": math.sqrt(kt),
-        "ota_noise_v": UNIT_F / (2 * UNIT_F) * follower * math.sqrt(FEEDBACK),
+        "ota_noise_v": UNIT_PER_CINT * follower * math.sqrt(FEEDBACK),
         "ota_output_noise_v": follower / math.sqrt(FEEDBACK),
         "comp_noise_v": comp_noise,
         "unit_sigma": UNIT_SIGMA,

@@ -14,3 +14,9 @@ EOC. That is 53 periods in all, and the run took 13.9 CPU-minutes. The averaged 
 starts on the slow bias at its sampling, so it still holds the OTA's settling to that bias.
 The slow-mode figure rose from 15.7 to 16.1 uA (VDDA 9.4 to 9.8 uA) with the same netlists,
 which errs on the safe side of the current rows. Both codes stay within one code of 138.
+
+With the model testbench in CI the current testbench ran beside its three runs, which use two
+ngspice runs each for a while, and it was stopped at its 15-minute limit. The locked rows set the
+order in which signoff starts the runs, so the current testbench cannot be moved ahead of them.
+Its limit is now 20 minutes, and it took 15.4 minutes in the next clean-clone run. The plan's 15
+minutes a run is missed by that, and the pending row ci_cpu_budget says so.
