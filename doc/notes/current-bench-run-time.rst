@@ -18,5 +18,7 @@ which errs on the safe side of the current rows. Both codes stay within one code
 With the model testbench in CI the current testbench ran beside its three runs, which use two
 ngspice runs each for a while, and it was stopped at its 15-minute limit. The locked rows set the
 order in which signoff starts the runs, so the current testbench cannot be moved ahead of them.
-Its limit is now 20 minutes, and it took 15.4 minutes in the next clean-clone run. The plan's 15
-minutes a run is missed by that, and the pending row ci_cpu_budget says so.
+Its limit was raised to 20 minutes, and it took 15.4 minutes in the next clean-clone run. In a
+later run the whole machine ran about a third slower, the current testbench took 18.9 minutes and
+the model testbench was stopped at its 15-minute limit at every corner, so both now have 25
+minutes. The plan's 15 minutes a run is missed, and the pending row ci_cpu_budget says so.

@@ -97,7 +97,10 @@ The model testbench runs the transistor nine levels itself at each corner, with 
 at its 15-minute limit. With 20 minutes for the current testbench the next run passed in 205
 CPU-minutes and 32.9 minutes, the current testbench taking 15.4 minutes (README, run time). A
 run of the next commit, with documents changed only, took 204 CPU-minutes and 35.9 minutes and
-gave the same figures.
+gave the same figures. In the run after that every testbench took a quarter to a third longer
+than before with the same decks (current 18.9 minutes, settling 10.8, summing 6.0 to 6.4), and
+the model testbench was stopped at its 15-minute limit at all three corners, so the current and
+model testbenches now have 25 minutes each.
 
 The comparator run of the model testbench was cut from a 120-clock ramp at a 0.05 ns step to
 60 clocks at 0.1 ns, which took it from about 2 minutes to under one, and moved the comparator's

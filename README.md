@@ -208,8 +208,9 @@ machine.
 
 The whole `.ci/run` took 32.9 minutes of wall time and 205 CPU-minutes (12191 s user and 88 s
 system), against the plan's 30 minutes on 8 cores and 180 CPU-minutes, and the current
-testbench took 15.4 minutes against 15 a run, so its time limit is 20 minutes (pending row
-ci_cpu_budget). On a 2-core machine the same CPU time needs at least 103 minutes of wall time if
+testbench took 15.4 minutes against 15 a run (pending row ci_cpu_budget). In a later run the
+machine ran about a third slower and the current and model testbenches passed their limits, so
+both now have 25 minutes. On a 2-core machine the same CPU time needs at least 103 minutes of wall time if
 its cores match this machine's, inside CI's 120 minutes. A run takes about 1.6 times its CPU time
 alone when eight share the machine, so the CPU time varies from run to run: the run of the
 commit before, with the current testbench stopped at its old 15-minute
