@@ -242,7 +242,7 @@ def main():
     # transistor runs, two at a time
     decks = {
         "nine_levels": BENCHES / "conversion_fast.sp",
-        "steps": BENCHES / "model/steps.sp",
+        "steps": BENCHES / "steps.sp",
         "comparator": BENCHES / "model/comparator.sp",
         "ota_noise": BENCHES / "model/ota_noise.sp",
     }

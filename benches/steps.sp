@@ -4,7 +4,7 @@ sar_adc model parameters: the seven integration steps with charged pairs, fast b
 .param fast_level = {vddd}
 .param dac_refp = {vrefp}
 .param dac_refn = {vrefn}
-.include ../integrator.inc
+.include integrator.inc
 
 Vibias ibias_supply 0 {vdd}
 Ibias ibias_supply ibias {ibias}
