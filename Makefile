@@ -5,9 +5,13 @@ PYTHON ?= python3
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all logic cosim layout tables switches demo crossings mismatch long_reset plots area check test signoff clean
+.PHONY: all setup logic cosim layout tables switches demo crossings mismatch long_reset plots area check test signoff clean
 
 all: logic cosim layout
+
+# pinned Python packages, for the interpreter in PYTHON
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 logic: build/sar_ctrl.spice
 
@@ -30,7 +34,7 @@ build/sar_ctrl.vvp: rtl/timescale.sv rtl/sar_ctrl.sv
 
 layout: build/gds/dac_core.gds
 
-build/gds/dac_core.gds: layout/dac_core.py spice/dac_core.spice
+build/gds/dac_core.gds: layout/dac_core.py spice/dac_core.spice | setup
 	mkdir -p build/gds
 	$(PYTHON) layout/dac_core.py $@
 
@@ -51,12 +55,12 @@ crossings: all
 	signoff sim $(ONEOFF) settling_slow --corner slow_hot --out build/crossings/settling_slow
 	signoff sim $(ONEOFF) summing --corner $(CROSSING_CORNERS) --out build/crossings/summing
 	signoff sim $(ONEOFF) halving --corner $(CROSSING_CORNERS) --out build/crossings/halving
-	signoff sim $(ONEOFF) conversion_fast --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/conversion_fast
+	signoff sim $(ONEOFF) nine_levels_fast --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/nine_levels_fast
 	signoff sim $(ONEOFF) conversion_slow --corner fast_hot_low_supply --out build/crossings/conversion_slow
 	signoff sim $(ONEOFF) top_of_range --corner fast_hot,fast_hot_low_supply --out build/crossings/top_of_range
 
 mismatch: all
-	signoff sim $(ONEOFF) conversion_fast --corner tt --samples 4 --out build/mismatch
+	signoff sim $(ONEOFF) nine_levels_fast --corner tt --samples 4 --out build/mismatch
 
 long_reset: all
 	signoff sim $(ONEOFF) long_reset --corner fast_hot,fast_hot_low_supply --out build/long_reset
@@ -70,15 +74,15 @@ area: build/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 		spice/comparator.spice spice/phase_gen.spice spice/sar_adc.spice \
 		--blocks dac_core,ota,comparator,phase_gen,sar_ctrl
 
-demo: logic cosim
-	signoff sim signoff/sar_adc.toml conversion_fast --corner tt
+demo: setup all
+	signoff sim $(ONEOFF) nine_levels_fast --corner tt --out build/demo
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: all test
+check: setup all test
 	set -e; for config in $(CONFIGURATIONS); do signoff run $$config; done
 
 clean:

@@ -144,9 +144,14 @@ that is `signoff run` on signoff/sar_adc.toml and signoff/dac_core.toml. Source 
 the circuit made it. In every testbench that holds dac_core the drawn layout is simulated,
 extracted with its wiring capacitance, and the OTA, the comparator, phase_gen and the kit cells are
 their transistor netlists with estimated wire loads (extracted core). The stability testbench holds
-the OTA schematic alone. The model rows come from the real-number model, whose parameters the model
-testbench takes from its own runs of the extracted core at the same corner. The logic rows come
-from RTL simulation in Icarus and the OpenROAD flow.
+the OTA schematic alone. sar_ctrl is its RTL in Icarus through ngspice's d_cosim in every
+whole-circuit testbench except current, which runs the synthesised gates as transistors
+(transistor logic). The model rows come from the real-number model around the same RTL. The
+conversion_fast testbench runs the transistor nine levels and the block runs of the extracted
+core at one corner, then takes the model's parameters from those block runs and compares the
+model's codes with the transistors'. The logic rows come from RTL simulation in Icarus and the
+OpenROAD flow. In the run of 188d6ef the model still had a testbench of its own, which ran the
+same decks.
 
 .. list-table::
    :header-rows: 1
@@ -217,13 +222,13 @@ from RTL simulation in Icarus and the OpenROAD flow.
      - 44.3 (tt), 45.3 (slow_cold), 43.1 dB (fast_hot)
      - all three
      - model, parameters from the extracted core
-     - model
+     - conversion_fast
    * - model_agreement: model against transistors, nine levels
      - 1 LSB
      - 1 LSB at every corner
      - all three
      - model and extracted core
-     - model
+     - conversion_fast
    * - logic_bench: failures around the model
      - 0
      - 0
@@ -300,12 +305,12 @@ before the U select (summing row), and a warm-up count one short in sar_ctrl (lo
 For a full-scale sine (0.499 V amplitude) the model gives 42.0 (tt), 43.5 (slow_cold) and
 39.2 dB (fast_hot), because the steps' gain error of 0.6 to 0.7 % shortens the span and the peaks
 clip (model rerun at that amplitude on block runs of this core made before the comparator
-ramp of the model testbench was shortened).
+block run's ramp was shortened).
 
 With the S2 share dummy at full size the model's SNDR was 43.15 dB at tt against 44.2 dB
 without it, and its codes then differed from the transistors' by 3 LSB. Both are single runs of
-the model testbench at tt, on a copy with that fault and on the core as built, made before the
-comparator ramp was shortened.
+the model and its block runs at tt, on a copy with that fault and on the core as built, made
+before the comparator ramp was shortened.
 
 Area
 ----
@@ -350,8 +355,8 @@ Noise budget
 ------------
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every noise
-figure below is an estimate. The model testbench prints each term at its corner and draws it
-from fixed seeds in the model.
+figure below is an estimate. The conversion_fast testbench prints each term at its corner and
+draws it from fixed seeds in the model.
 
 .. list-table:: Input-referred noise, rms
    :header-rows: 1
@@ -406,8 +411,8 @@ Known limits
   plan's 10 pA for an S node (doc/switches.rst).
 - S4 keeps more charge from its reset than S2, because RS falls before RS_B rises. The model's
   SNDR at fast_hot meets 43 dB by 0.1 dB.
-- The model testbench characterises the fast bias only. The model carries a leakage drift of Vo,
-  but the testbench gives it none, so the model says nothing of the slow mode.
+- The model's block runs in conversion_fast use the fast bias only. The model carries a leakage
+  drift of Vo, but the testbench gives it none, so the model says nothing of the slow mode.
 - The model agrees with the transistors within 1 LSB on the nine levels, which is the limit of
   its row, at every corner.
 - The logic's timing uses the kit's nearest Liberty corners, ss at -40 C and 1.60 V and ff at

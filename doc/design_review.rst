@@ -65,8 +65,9 @@ First review
        about five, which cost 3 dB of SNDR.
      - medium
      - The term enters the noise budget and the model. Caz is 400 fF.
-     - The model bench (benches/model/run.py) prints each noise term as an estimate, the noise
-       frozen on Caz and A among them, and the model carries it into every integration.
+     - The conversion_fast bench (benches/conversion_fast.py) prints each noise term as an
+       estimate, the noise frozen on Caz and A among them, and the model carries it into every
+       integration.
    * - 7
      - With Caz on the output in unity feedback, an OTA with 55 degrees in the integrate
        configuration had about 30 degrees in auto-zero.

@@ -34,7 +34,8 @@ def columns(path):
 def nine_levels(spec, out):
     figure, axes = plt.subplots(figsize=(6, 3.2))
     for corner in CORNERS:
-        levels, codes = read_codes(need(spec / "conversion_fast" / corner / "codes.txt"))
+        run = spec / "conversion_fast" / corner
+        levels, codes = read_codes(need(run / "nine_levels" / "codes.txt"))
         slope, intercept = np.polyfit(levels, codes, 1)
         errors = np.array(codes) - (slope * np.array(levels) + intercept)
         axes.plot(levels, errors, "o-", label=corner)
@@ -79,7 +80,8 @@ def loop_gain(spec, out):
 
 
 def model_spectrum(spec, out, corner):
-    codes = np.array(spectrum.read_codes(need(spec / "model" / corner / "sine" / "codes.txt")))
+    sine = spec / "conversion_fast" / corner / "sine"
+    codes = np.array(spectrum.read_codes(need(sine / "codes.txt")))
     power = spectrum.one_sided_power(codes.astype(float))
     result = spectrum.figures(codes, SINE_CYCLES)
     bins = np.arange(len(power)) / len(codes)

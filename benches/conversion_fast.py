@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Model testbench of sar_adc: block runs and the transistor nine levels at one corner, then the
-real-number model on the same levels and on a coherent sine."""
+"""Fast-mode conversion testbench of sar_adc at one corner: the transistor nine levels and the block
+runs, then the real-number model on the same levels and on a coherent sine."""
 
 import math
 import os
@@ -16,9 +16,17 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from sar import noise, spectrum  # noqa: E402
-from sar.linearity import LEVELS, read_codes  # noqa: E402
+from sar.linearity import LEVELS, max_error_lsb, read_codes  # noqa: E402
 
 BENCHES = ROOT / "benches"
+# the nine levels go first, as the longest run
+DECKS = {
+    "nine_levels": BENCHES / "conversion_fast.sp",
+    "steps": BENCHES / "steps.sp",
+    "comparator": BENCHES / "model/comparator.sp",
+    "ota_noise": BENCHES / "model/ota_noise.sp",
+}
+NINE_LEVEL_FIGURES = ["trtol", "eoc_warmup_1", "eoc_warmup_2", "min_a_v", "min_x_v"]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 MODEL = ROOT / "model"
 SPICE_INIT = """set num_threads=1
@@ -48,7 +56,8 @@ SINE_CYCLES = 83
 SINE_AMPLITUDE = 0.472
 SEED = 1
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
 class BenchError(RuntimeError):
@@ -125,16 +134,51 @@ def run_spice(source, folder):
     return folder
 
 
+def run_decks(decks, out, parallel=2):
+    """Every deck in a folder of its own, at most `parallel` at once; fails if any run failed."""
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        runs = {name: pool.submit(run_spice, deck, out / name) for name, deck in decks.items()}
+    failures = [f"{name}: {run.exception()}" for name, run in runs.items() if run.exception()]
+    if failures:
+        raise BenchError("; ".join(failures))
+    return {name: run.result() for name, run in runs.items()}
+
+
 def read_figures(folder, names):
+    """The named figures of a run's log, other figures passed over. A named figure that is not a
+    number, or that appears twice with two values, fails."""
+    log = folder / "run.log"
     values = {}
-    for line in (folder / "run.log").read_text().splitlines():
+    for number, line in enumerate(log.read_text().splitlines(), start=1):
         match = FIGURE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
+        if not match or match.group(1) not in names:
+            continue
+        name, text = match.groups()
+        if not NUMBER.fullmatch(text):
+            raise BenchError(f"{log}:{number}: {name} is not a number: {line.strip()!r}")
+        value = float(text)
+        if values.get(name, value) != value:
+            raise BenchError(f"{log}:{number}: {name} given twice, {values[name]} and {value}")
+        values[name] = value
     missing = [name for name in names if name not in values]
     if missing:
-        raise BenchError(f"{folder / 'run.log'}: no value for {', '.join(missing)}")
+        raise BenchError(f"{log}: no value for {', '.join(missing)}")
     return {name: values[name] for name in names}
+
+
+def nine_level_figures(folder):
+    """The nine-level deck's measures, its codes by level and the largest code error."""
+    figures = read_figures(folder, NINE_LEVEL_FIGURES)
+    levels, codes = read_codes(folder / "codes.txt")
+    figures["max_error_lsb"] = max_error_lsb(levels, codes)
+    return figures, dict(zip(levels, codes))
+
+
+def agreement_lsb(transistor, model):
+    """Largest code difference between two runs of the same levels, codes given by level."""
+    if not transistor or set(transistor) != set(model):
+        raise BenchError(f"levels differ: {sorted(transistor)} against {sorted(model)}")
+    return max(abs(transistor[level] - model[level]) for level in transistor)
 
 
 def least_squares(rows, values):
@@ -239,16 +283,14 @@ def main():
     if compiled.returncode != 0:
         raise BenchError(f"iverilog: {compiled.stderr.strip()}")
 
-    # transistor runs, two at a time
-    decks = {
-        "nine_levels": BENCHES / "conversion_fast.sp",
-        "steps": BENCHES / "steps.sp",
-        "comparator": BENCHES / "model/comparator.sp",
-        "ota_noise": BENCHES / "model/ota_noise.sp",
-    }
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {name: pool.submit(run_spice, deck, out / name) for name, deck in decks.items()}
-        folders = {name: run.result() for name, run in runs.items()}
+    folders = run_decks(DECKS, out)
+
+    # transistor nine levels
+    nine_levels, transistor_codes = nine_level_figures(folders["nine_levels"])
+    for level, code in transistor_codes.items():
+        print(f"code_{level} = {code}")
+    for name, value in nine_levels.items():
+        print(f"{name} = {value:.6g}")
 
     steps = read_figures(folders["steps"], ["sample_offset_mv"] + [
         f"{name}_{j}" for j in range(1, 8)
@@ -256,8 +298,8 @@ def main():
     comparator = read_figures(folders["comparator"], ["comp_offset_mv", "comp_hysteresis_mv",
                                                       "preamp_gain", "preamp_ns"])
     ota = read_figures(folders["ota_noise"], ["ota_follower_noise_uv"])
-    levels, transistor_codes = read_codes(folders["nine_levels"] / "codes.txt")
 
+    # model parameters
     plusargs, noise_terms = parameters(steps, comparator, ota, temperature_c)
     for name, value in plusargs.items():
         print(f"model_{name} = {value:.6g}")
@@ -274,11 +316,9 @@ def main():
     if len(model_codes) != len(LEVELS):
         raise BenchError(f"model gave {len(model_codes)} codes for {len(LEVELS)} levels")
     by_level = dict(zip(LEVELS, model_codes))
-    agreement = 0
-    for level, code in zip(levels, transistor_codes):
-        print(f"transistor_code_{level} = {code}")
-        print(f"model_code_{level} = {by_level[level]}")
-        agreement = max(agreement, abs(code - by_level[level]))
+    for level, code in by_level.items():
+        print(f"model_code_{level} = {code}")
+    agreement = agreement_lsb(transistor_codes, by_level)
 
     # coherent sine with every noise term and a fixed-seed draw of the units
     (out / "sine").mkdir(exist_ok=True)
@@ -301,5 +341,5 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (BenchError, spectrum.SpectrumError, OSError, KeyError, ValueError) as error:
-        print(f"model: {error}", file=sys.stderr)
+        print(f"conversion_fast: {error}", file=sys.stderr)
         sys.exit(1)

@@ -32,11 +32,18 @@ noise budget and known limits, with every row's result and its source.
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` recorded under Run time, that is
-`signoff run` on signoff/sar_adc.toml and signoff/dac_core.toml. In every testbench that holds
-dac_core it is the drawn layout, extracted with its wiring capacitance; the OTA, the comparator,
-phase_gen and the kit cells are their transistor netlists, with estimated wire loads. sar_ctrl is
-its RTL in Icarus except in the current testbench, which runs its synthesised transistors. Rows
-not met yet, and parts not built yet, are listed in signoff/pending.
+`signoff run` on signoff/sar_adc.toml and signoff/dac_core.toml. Source says whether a figure was
+simulated on transistors or on the model. In every testbench that holds dac_core it is the drawn
+layout, extracted with its wiring capacitance, and the OTA, the comparator, phase_gen and the kit
+cells are their transistor netlists with estimated wire loads (extracted core). sar_ctrl is its
+RTL in Icarus except in the current testbench, which runs its synthesised transistors. The model
+rows come from the real-number model, whose parameters conversion_fast takes from its own block
+runs of the extracted core at the same corner. Rows not met yet, and parts not built yet, are
+listed in signoff/pending.
+
+In that run the model still had a testbench of its own, which simulated the transistor nine
+levels a second time. conversion_fast now runs them once a corner, with the block runs beside
+them and the model after them, from the same decks.
 
 | Row | Limit | Result | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -49,8 +56,8 @@ not met yet, and parts not built yet, are listed in signoff/pending.
 | settling: 40 ns after a Vref/4 step | 1 mV | 0.42 mV | slow_cold | extracted core | settling |
 | phase_margin_fast, integrate | 55 deg | 75.1 deg (worst) | all three | OTA schematic | stability |
 | phase_margin_slow, integrate | 55 deg | 73.7 deg (worst) | all three | OTA schematic | stability |
-| sndr_model, -0.5 dBFS (stretch 46 dB) | 43 dB | 44.3 dB (tt), 45.3 dB (slow_cold), 43.1 dB (fast_hot) | all three | model, parameters from the extracted core | model |
-| model_agreement | 1 LSB | 1 LSB at every corner | all three | model against extracted core | model |
+| sndr_model, -0.5 dBFS (stretch 46 dB) | 43 dB | 44.3 dB (tt), 45.3 dB (slow_cold), 43.1 dB (fast_hot) | all three | model, parameters from the extracted core | conversion_fast |
+| model_agreement | 1 LSB | 1 LSB at every corner | all three | model against extracted core | conversion_fast |
 | logic_bench | 0 failures | 0 | none | RTL in Icarus | logic_bench |
 | logic_reset | 0 unknown outputs | 0 | none | RTL and synthesised gates in Icarus | logic_reset |
 | logic_route | 0 | 0 | none | OpenROAD flow | logic_flow |
@@ -86,17 +93,21 @@ signoff/pending, as is the extraction's double count of some junction areas.
 ## Getting started
 
 Two commands on a fresh machine with the tools of the chip image (ngspice, Icarus Verilog, Yosys,
-OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, gdstk,
-and signoff):
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT` and
+signoff):
 
 ```
 make demo     # converts the nine levels in fast mode at tt and prints the codes
 make check    # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make demo` synthesises sar_ctrl, compiles its RTL for Icarus, draws and extracts dac_core and
-runs the whole circuit at tt, which takes about 10 CPU-minutes. `make check` is what CI runs
-(.ci/run installs pytest and gdstk first). `make layout` writes build/gds/dac_core.gds, and
+Both first run `make setup`, which installs the pinned Python packages of requirements.txt
+(pytest, gdstk, NumPy) with `$(PYTHON) -m pip`. `make demo` then synthesises sar_ctrl, compiles
+its RTL for Icarus and draws dac_core. signoff extracts the core and runs the nine levels at tt
+as a plain deck (nine_levels_fast in signoff/oneoff/sar_adc_oneoff.toml), without the block runs
+and the model of conversion_fast. That takes about 10 CPU-minutes and leaves its run folder in
+build/demo. `make check` is what CI runs, and .ci/run prints signoff/pending after it, whatever
+the verdict. `make layout` writes build/gds/dac_core.gds, and
 `make crossings`, `make mismatch` and `make long_reset` repeat the one-off runs recorded in
 doc/crossings.rst. The logic's own checks also run alone: `python3 benches/logic/run.py bench`
 or `reset` after `make logic`, and `python3 flow/run.py`, which works in build/flow.
@@ -108,13 +119,13 @@ signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending
 ## How the testbenches simulate the logic
 
 Every analog block, phase_gen and the drawn core's extraction run as transistors in every
-testbench. sar_ctrl runs in one of two forms:
+ngspice testbench. sar_ctrl runs in one of these forms:
 
 | Form | Testbenches | Why |
 |---|---|---|
-| RTL in Icarus through ngspice's d_cosim (benches/sar_ctrl_cosim.inc) | conversion_fast, conversion_slow, offset, overrange, top_of_range, and the nine levels inside the model testbench | the 1400 transistors of the synthesised logic took two thirds of the CPU time of a whole-circuit run |
+| RTL in Icarus through ngspice's d_cosim (benches/sar_ctrl_cosim.inc) | conversion_fast (its transistor nine levels), conversion_slow, offset, overrange, top_of_range | the 1400 transistors of the synthesised logic took two thirds of the CPU time of a whole-circuit run |
 | synthesised sky130_fd_sc_hd netlist (build/sar_ctrl.spice) | current | the supply current must include the logic, and its own rows check the codes it converts |
-| RTL in Icarus around the real-number model (model/) | model (its sine and its nine levels), logic_bench | the model's SNDR needs a long record, and the logic's cases need thousands of conversions |
+| RTL in Icarus around the real-number model (model/) | conversion_fast (the model's sine and nine levels), logic_bench | the model's SNDR needs a long record, and the logic's cases need thousands of conversions |
 | RTL and synthesised gates in Icarus | logic_reset | unknown inputs before reset must leave no unknown output in either form |
 
 In the RTL form an adc_bridge reads the logic's inputs and a dac_bridge with 0.3 ns edges drives
@@ -168,7 +179,7 @@ still ran on the old bias.
 | model/ | the real-number model of the analog core and its testbench around sar_ctrl |
 | flow/ | the OpenROAD flow's configuration and constraints for sar_ctrl, and the script that runs it |
 | layout/ | the gdstk script that draws dac_core, and the script of its picture |
-| benches/ | ngspice testbenches and fixtures run by signoff; benches/model/ the model testbench, benches/logic/ the logic testbench and reset test |
+| benches/ | ngspice testbenches and fixtures run by signoff; benches/conversion_fast.py the command that runs the transistor nine levels, the block decks (steps.sp and those in benches/model/) and the model; benches/logic/ the logic testbench and reset test |
 | sar/ | Python product code: linearity figure, sharing noise, mismatch bound, spectrum, area estimate, extracted S-node capacitances, gm/ID tables, switch table, netlist writer |
 | signoff/ | sign-off configurations, the copy of the locked limits, the pending list, and the one-off corners in signoff/oneoff/ |
 | tests/ | pytest, with test inputs in tests/cases/ and planted faults in tests/faults/ |
