@@ -75,7 +75,7 @@ area: build/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 		--blocks dac_core,ota,comparator,phase_gen,sar_ctrl
 
 demo: setup all
-	signoff sim $(ONEOFF) nine_levels_fast --corner tt --out build/demo
+	signoff sim $(ONEOFF) nine_levels_fast --corner tt --samples 0 --out build/demo
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -208,7 +208,8 @@ Whole circuit, fast mode
 
 Codes for the levels at the centres of codes 12, 41, 70, 99, 128, 157, 186, 215 and 244, and the
 largest error after the least-squares line (row conversion_fast, 1.5 LSB), with the lowest
-voltages of A and X.
+voltages of A and X. `make crossings` and `make mismatch` run these levels as nine_levels_fast,
+the plain deck of conversion_fast without its block runs and the model.
 
 .. list-table::
    :header-rows: 1

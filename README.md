@@ -197,16 +197,16 @@ Measured on a clean clone of main with a copy of shared/ beside it: `git clone`,
 `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on the 8-core machine, alone on it.
 The run below is of commit 188d6ef, which differs from this README's commit in documents and
 the datasheet's plots only. signoff runs eight testbench runs at a time, one ngspice thread each,
-and the model testbench runs two of its own decks at once. Wall and CPU time are
+and the model testbench ran two of its own decks at once. Wall and CPU time are
 /usr/bin/time's elapsed time and its user plus system time of all children. The time of a run
 is from its command file to the last write of its log, with eight or more runs sharing the
 machine.
 
 | Bench | Runs in `signoff run` | Time per run |
 |---|---|---|
-| conversion_fast | 3 corners | 14.4 min (tt), 13.2 min (slow_cold), 13.1 min (fast_hot) |
+| conversion_fast (then the nine levels alone) | 3 corners | 14.4 min (tt), 13.2 min (slow_cold), 13.1 min (fast_hot) |
 | conversion_slow | 3 corners at 105 C | 14.2 min (tt), 13.8 min (ss), 14.5 min (ff) |
-| model (block runs, transistor nine levels, the model) | 3 corners | 12.7 min (tt), 12.3 min (slow_cold), 12.2 min (fast_hot) |
+| model (block runs, transistor nine levels, the model), now part of conversion_fast | 3 corners | 12.7 min (tt), 12.3 min (slow_cold), 12.2 min (fast_hot) |
 | current | 1 (both modes, transistor logic) | 15.4 min |
 | offset | 20 samples at tt | 1.8 to 3.3 min, 45.5 min in all |
 | overrange | 1 (fast_hot) | 5.6 min |
@@ -228,3 +228,10 @@ commit before, with the current testbench stopped at its old 15-minute
 limit, took 207 CPU-minutes and 32.3 minutes, and the run of commit 531a4b3, which differs
 from 188d6ef in documents and plots only, took 204 CPU-minutes and 35.9 minutes with every
 figure the same (doc/notes/whole-circuit-run-time.rst).
+
+The nine levels now run once a corner, inside conversion_fast, and the model testbench is gone.
+No clean-clone run has been timed since. Run on its own with `signoff sim` at tt, beside other
+work on the machine, conversion_fast took 20.5 minutes of wall time and 30.3 CPU-minutes. Its
+nine-level run took 20 of those minutes, with the steps, comparator and OTA noise decks (7.6,
+2.2 and 0.02 minutes) one after another beside it. It gave the tt figures of the Results
+table: 0.73 LSB, 44.3 dB and 1 LSB of agreement.
