@@ -105,11 +105,11 @@ Both first run `make setup`, which installs the pinned Python packages of requir
 (pytest, gdstk, NumPy) with `$(PYTHON) -m pip`. `make demo` then synthesises sar_ctrl, compiles
 its RTL for Icarus and draws dac_core. signoff extracts the core and runs the nine levels at tt
 as a plain deck (nine_levels_fast in signoff/oneoff/sar_adc_oneoff.toml), without the block runs
-and the model of conversion_fast. That takes about 10 CPU-minutes and leaves its run folder in
-build/demo. `make check` is what CI runs, and .ci/run prints signoff/pending after it, whatever
-the verdict. `make layout` writes build/gds/dac_core.gds, and
-`make crossings`, `make mismatch` and `make long_reset` repeat the one-off runs recorded in
-doc/crossings.rst. The logic's own checks also run alone: `python3 benches/logic/run.py bench`
+and the model of conversion_fast. In a fresh clone with an empty HOME that took 18 minutes, all
+of it on one core, and left its run folder in build/demo. `make check` is what CI runs, and
+.ci/run prints signoff/pending after it, whatever the verdict. `make layout` writes
+build/gds/dac_core.gds, and `make crossings`, `make mismatch` and `make long_reset` repeat the
+one-off runs recorded in doc/crossings.rst. The logic's own checks also run alone: `python3 benches/logic/run.py bench`
 or `reset` after `make logic`, and `python3 flow/run.py`, which works in build/flow.
 
 signoff is a tool that this project needs: it runs the testbenches at the corners of the
@@ -195,12 +195,12 @@ not drawn.
 
 Measured on a clean clone of main with a copy of shared/ beside it: `git clone`, then
 `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on the 8-core machine, alone on it.
-The run below is of commit 188d6ef, which differs from this README's commit in documents and
-the datasheet's plots only. signoff runs eight testbench runs at a time, one ngspice thread each,
-and the model testbench ran two of its own decks at once. Wall and CPU time are
-/usr/bin/time's elapsed time and its user plus system time of all children. The time of a run
-is from its command file to the last write of its log, with eight or more runs sharing the
-machine.
+The run below is of commit 188d6ef. Since then the testbenches have changed in their time
+limits, the model's fitting code and the merge of the model testbench into conversion_fast
+(below). signoff runs eight testbench runs at a time, one ngspice thread each, and the model
+testbench ran two of its own decks at once. Wall and CPU time are /usr/bin/time's elapsed time
+and its user plus system time of all children. The time of a run is from its command file to
+the last write of its log, with eight or more runs sharing the machine.
 
 | Bench | Runs in `signoff run` | Time per run |
 |---|---|---|
