@@ -1,17 +1,45 @@
 #!/usr/bin/env python3
-"""Nine-level linearity figure of sar_adc: largest code error against the least-squares line."""
+"""Linearity of sar_adc: the nine-level code error, and the converter that a halving chain gives."""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
 
 # centres of these codes are the nine test levels
 LEVELS = (12, 41, 70, 99, 128, 157, 186, 215, 244)
 
+BITS = 8
+CODES = 2 ** BITS
+# Cint is two units, so an integration moves Vo by half the unit's level
+UNIT_PER_CINT = 0.5
+
 
 class CodeFileError(ValueError):
     pass
+
+
+class ChainError(ValueError):
+    pass
+
+
+class HalvingChain(NamedTuple):
+    """Levels of the S plates relative to VCM, in volts.
+
+    precharge holds S1 to S4 as the first share starts. kept holds the levels that S2 and S4 keep
+    after a reset, as (S2 selected, S2 idle, S4 selected, S4 idle). shares holds, for the first
+    share and the share after each of the first BITS - 2 integrations, how far S1, S2, S3 and S4
+    end from the mean of the two plates of their pair before that share. drifts holds how far
+    the floating S1 and S3 move during each of those integrations.
+    """
+    precharge: tuple
+    kept: tuple
+    shares: tuple
+    drifts: tuple
 
 
 def max_error_lsb(levels, codes):
@@ -28,6 +56,168 @@ def max_error_lsb(levels, codes):
         raise ValueError("all levels are equal")
     slope = sum((level - mean_level) * (code - mean_code) for level, code in zip(levels, codes)) / spread
     return max(abs(code - mean_code - slope * (level - mean_level)) for level, code in zip(levels, codes))
+
+
+def ideal_chain(vref=1.0):
+    return HalvingChain((vref / 2, vref / 2, -vref / 2, -vref / 2), (0.0,) * 4,
+                        ((0.0,) * 4,) * (BITS - 1), ((0.0,) * 2,) * (BITS - 2))
+
+
+def _values(name, values, count):
+    try:
+        values = tuple(float(value) for value in values)
+    except (TypeError, ValueError):
+        raise ChainError(f"{name} must be numbers, got {values!r}") from None
+    if len(values) != count:
+        raise ChainError(f"{name} needs {count} values, got {len(values)}")
+    if not all(math.isfinite(value) for value in values):
+        raise ChainError(f"{name} must be finite, got {values}")
+    return values
+
+
+def check_chain(chain):
+    precharge = _values("precharge", chain.precharge, 4)
+    kept = _values("kept", chain.kept, 4)
+    try:
+        shares = tuple(chain.shares)
+    except TypeError:
+        raise ChainError(f"shares must be a sequence, got {chain.shares!r}") from None
+    if len(shares) != BITS - 1:
+        raise ChainError(f"shares needs {BITS - 1} shares, got {len(shares)}")
+    shares = tuple(_values(f"share {index}", share, 4) for index, share in enumerate(shares))
+    try:
+        drifts = tuple(chain.drifts)
+    except TypeError:
+        raise ChainError(f"drifts must be a sequence, got {chain.drifts!r}") from None
+    if len(drifts) != BITS - 2:
+        raise ChainError(f"drifts needs {BITS - 2} integrations, got {len(drifts)}")
+    drifts = tuple(_values(f"drift {index + 1}", drift, 2) for index, drift in enumerate(drifts))
+    if not precharge[0] + precharge[1] > 0 > precharge[2] + precharge[3]:
+        raise ChainError(f"pair P must start above VCM and pair N below it, got {precharge}")
+    return HalvingChain(precharge, kept, shares, drifts)
+
+
+def _share(plates, deviation):
+    mean_p = (plates[0] + plates[1]) / 2
+    mean_n = (plates[2] + plates[3]) / 2
+    return [mean_p + deviation[0], mean_p + deviation[1], mean_n + deviation[2], mean_n + deviation[3]]
+
+
+def _integrate(chain, plates, share, decision):
+    """Move of Vo and the plates after the integration and the share that follows it.
+
+    Decision 1 takes U4 and decision 0 takes U2, as in the model."""
+    selected_p, idle_p, selected_n, idle_n = chain.kept
+    if decision:
+        move = UNIT_PER_CINT * plates[3]
+        plates = [plates[0], idle_p, plates[2], selected_n]
+    else:
+        move = UNIT_PER_CINT * plates[1]
+        plates = [plates[0], selected_p, plates[2], idle_n]
+    if share < len(chain.shares):
+        drift_p, drift_n = chain.drifts[share - 1]
+        plates = _share([plates[0] + drift_p, plates[1], plates[2] + drift_n, plates[3]], chain.shares[share])
+    return move, plates
+
+
+def chain_charges(chain, decisions):
+    """Levels that S2 and S4 carry into each integration, for the given decisions."""
+    chain = check_chain(chain)
+    plates = _share(chain.precharge, chain.shares[0])
+    charges = []
+    for share, decision in enumerate(decisions, start=1):
+        charges.append((plates[1], plates[3]))
+        _, plates = _integrate(chain, plates, share, decision)
+    return charges
+
+
+def effective_levels(chain, decisions):
+    """Level that each reset plate would need, shared exactly with its holding plate as the
+    holding plate stood after the last share, to give what the share left, as
+    (S2 level, S4 level, decision) for each integration that a share follows.
+
+    It does not depend on when the levels between reset and share were read.
+    """
+    chain = check_chain(chain)
+    plates = _share(chain.precharge, chain.shares[0])
+    levels = []
+    for share, decision in enumerate(decisions, start=1):
+        if share >= len(chain.shares):
+            break
+        _, after = _integrate(chain, plates, share, decision)
+        levels.append((2 * after[1] - plates[0], 2 * after[3] - plates[2], decision))
+        plates = after
+    return levels
+
+
+def chain_offsets(chain):
+    """Offset of Vo from VIN at each decision, for every prefix of earlier decisions."""
+    chain = check_chain(chain)
+    offsets = {}
+    level = [((), 0.0, _share(chain.precharge, chain.shares[0]))]
+    for step in range(BITS):
+        following = []
+        for prefix, offset, plates in level:
+            offsets[prefix] = offset
+            if step == BITS - 1:
+                continue
+            for decision in (0, 1):
+                move, after = _integrate(chain, plates, step + 1, decision)
+                following.append((prefix + (decision,), offset + move, after))
+        level = following
+    return offsets
+
+
+def convert_chain(vin, chain, offsets=None):
+    """Code for VIN given relative to VCM: each decision compares Vo with VCM."""
+    if offsets is None:
+        offsets = chain_offsets(chain)
+    prefix = ()
+    for _ in range(BITS):
+        prefix += (int(vin + offsets[prefix] > 0),)
+    return int("".join(map(str, prefix)), 2)
+
+
+def chain_thresholds(chain):
+    """Input, relative to VCM, at which the code first reaches 1 to 255."""
+    offsets = chain_offsets(chain)
+    edges = sorted({-offset for offset in offsets.values()})
+    probes = [edges[0] - 1.0] + [(low + high) / 2 for low, high in zip(edges, edges[1:])] + [edges[-1] + 1.0]
+    codes = [convert_chain(probe, chain, offsets) for probe in probes]
+    thresholds = []
+    for code in range(1, CODES):
+        index = next((index for index, reached in enumerate(codes) if reached >= code), None)
+        if index is None or index == 0:
+            raise ChainError(f"code {code} is never reached from below")
+        thresholds.append(edges[index - 1])
+    return thresholds
+
+
+def code_linearity(thresholds):
+    """Largest |INL| and |DNL| in LSB, against the least-squares line through the thresholds."""
+    thresholds = np.asarray(thresholds, dtype=float)
+    if thresholds.shape != (CODES - 1,):
+        raise ChainError(f"expected {CODES - 1} thresholds, got {thresholds.size}")
+    codes = np.arange(1, CODES)
+    slope, intercept = np.polyfit(codes, thresholds, 1)
+    if not slope > 0:
+        raise ChainError("thresholds do not rise with the code")
+    inl = (thresholds - slope * codes - intercept) / slope
+    dnl = np.diff(thresholds) / slope - 1
+    return float(np.abs(inl).max()), float(np.abs(dnl).max())
+
+
+def halving_linearity(chain, vref=1.0):
+    """Nine-level error, all-code INL and DNL in LSB of the converter that the chain describes."""
+    if not math.isfinite(vref) or vref <= 0:
+        raise ChainError(f"vref must be positive, got {vref}")
+    lsb = vref / CODES
+    offsets = chain_offsets(chain)
+    codes = [convert_chain((level - CODES / 2 + 0.5) * lsb, chain, offsets) for level in LEVELS]
+    inl, dnl = code_linearity(chain_thresholds(chain))
+    nine_level = max_error_lsb(LEVELS, codes)
+    return {"nine_level_lsb": nine_level, "inl_lsb": inl, "dnl_lsb": dnl,
+            "in_situ_lsb": max(nine_level, inl, dnl)}
 
 
 def read_codes(path, expected=LEVELS):
