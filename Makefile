@@ -48,12 +48,14 @@ switches:
 # reset, recorded in doc/crossings.rst
 ONEOFF := signoff/oneoff/sar_adc_oneoff.toml
 CROSSING_CORNERS := slow_cold,fast_hot_low_supply,fast_devices_slow_passives,slow_devices_fast_passives
+SKEWED_CORNERS := slow_nmos_fast_pmos_hot,fast_nmos_slow_pmos_hot
 
 crossings: all
 	signoff sim $(ONEOFF) stability --corner $(CROSSING_CORNERS),slow_hot --out build/crossings/stability
 	signoff sim $(ONEOFF) settling --corner $(CROSSING_CORNERS),fast_hot,slow_hot --out build/crossings/settling
 	signoff sim $(ONEOFF) settling_slow --corner slow_hot --out build/crossings/settling_slow
-	signoff sim $(ONEOFF) summing --corner $(CROSSING_CORNERS) --out build/crossings/summing
+	signoff sim $(ONEOFF) summing --corner $(CROSSING_CORNERS),$(SKEWED_CORNERS) --out build/crossings/summing
+	signoff sim $(ONEOFF) steps --corner $(CROSSING_CORNERS),$(SKEWED_CORNERS) --out build/crossings/steps
 	signoff sim $(ONEOFF) halving --corner $(CROSSING_CORNERS) --out build/crossings/halving
 	signoff sim $(ONEOFF) nine_levels_fast --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/nine_levels_fast
 	signoff sim $(ONEOFF) conversion_slow --corner fast_hot_low_supply --out build/crossings/conversion_slow
