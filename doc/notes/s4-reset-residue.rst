@@ -2,7 +2,7 @@ S4 kept charge from its reset
 =============================
 
 The first model runs gave 41.7 dB at tt and 38.8 dB at fast_hot for a full-scale sine, and the
-model's own terms showed why. The step runs of the model bench (benches/model/steps.sp, extracted
+model's own terms showed why. The step runs of the model bench (the deck that is now benches/steps.sp, extracted
 core, phases from phase_gen) read the charge of both transfer units before every integration, and a
 fit of each pair's chain a[j + 1] = level + ratio * (a[j] - level) gave the level that the unit
 keeps after its reset to VCM:
@@ -23,10 +23,17 @@ keeps after its reset to VCM:
      - +0.73 / +1.71 mV
      - +2.94 / +3.73 mV
 
-A level common to both pairs only offsets the code. The difference between the pairs moves every
-U4 step against every U2 step, so the error depends on how many ones the code has, and in the
-model it cost 3 to 4 dB. With the levels of both pairs set to zero the model gave 45.2 dB at tt
-for a full-scale sine.
+An earlier version of this note said that a level common to both pairs only offsets the code.
+That is wrong. After each reset the unit shares its level with the plate that holds the pair's
+charge, so each pair's charge tends towards the level instead of halving towards zero, and every
+later step is off by an amount that grows with its bit position. With 2 mV on all four levels
+(S2 and S4, selected and idle) the transfer function of sar/linearity.py gives an all-code INL of
+1.04 LSB and a DNL of 1.28 LSB (tests/test_halving.py), while the nine levels at code centres
+still convert to their codes, so the nine-level figure alone cannot see it. The difference
+between the pairs adds to this, because it moves every U4 step against every U2 step. In the
+model the levels cost 3 to 4 dB, and with the levels of both pairs set to zero the model gave
+45.2 dB at tt for a full-scale sine. The steps testbench now turns the levels, with the other
+share errors, into the row halving_in_situ.
 
 The cause is the order of the reset edges. RS falls one inverter delay before RS_B rises, so the
 NMOS of the S4 reset opens while its PMOS still holds S4 at VCM, and the half-size dummies no
