@@ -2,10 +2,10 @@ S4 kept charge from its reset
 =============================
 
 The first model runs gave 41.7 dB at tt and 38.8 dB at fast_hot for a full-scale sine, and the
-model's own terms showed why. The step runs of the model bench (the deck that is now benches/steps.sp, extracted
-core, phases from phase_gen) read the charge of both transfer units before every integration, and a
-fit of each pair's chain a[j + 1] = level + ratio * (a[j] - level) gave the level that the unit
-keeps after its reset to VCM:
+model's own terms showed why. The step runs of the model bench (the deck that is now
+benches/steps.sp, extracted core, phases from phase_gen) read the charge of both transfer units
+before every integration, and a fit of each pair's chain a[j + 1] = level + ratio * (a[j] - level)
+gave the level that the unit keeps after its reset to VCM:
 
 .. list-table::
    :header-rows: 1
