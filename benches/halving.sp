@@ -6,8 +6,8 @@ dac_core halving of both sharing pairs over seven shares
 .param edge = 0.5n
 .option trtol=1
 
-xdut vin out x a f s1 s2 s3 s4 u2 u4 t b vrefp vrefn vcm vsum smp smp_b az az_b rf rf_b flp flp_b
-+ ua2 ua2_b uv2 uv2_b ua4 ua4_b uv4 uv4_b rs rs_b sh sh_b vdda 0 dac_core
+xdut vin out x a f s1 s2 s3 s4 u2 u4 t b vrefp vrefn vcm vsum smp smp_b az az_b azt azt_b
++ rf rf_b flp flp_b ua2 ua2_b uv2 uv2_b ua4 ua4_b uv4 uv4_b rs rs_b sh sh_b vdda 0 dac_core
 
 * supply and references through their source impedances
 Vvdda vdda 0 {vdd}
@@ -38,6 +38,8 @@ Vsmp_b smp_b_source 0 PWL(0 0 {period - edge} 0 {period} {vdd})
 Rsmp_b smp_b_source smp_b 100
 
 * reset in the first half of every later period, share in the second
+* The order is that of phase_gen: RS opens with the U plates already on VSUM, and SH closes only
+* after RS has opened. Each phase and its complement switch together, as they do there.
 Vrs rs_source 0 PULSE(0 {vdd} {1.05 * period} {edge} {edge} {0.4 * period} {period})
 Rrs rs_source rs 100
 Vrs_b rs_b_source 0 PULSE({vdd} 0 {1.05 * period} {edge} {edge} {0.4 * period} {period})
@@ -54,6 +56,7 @@ Ruv4 on uv4 100
 Rua2_b on ua2_b 100
 Rua4_b on ua4_b 100
 Raz_b on az_b 100
+Razt_b on azt_b 100
 Rrf_b on rf_b 100
 Rflp_b on flp_b 100
 Ruv2_b uv2_b 0 100
@@ -61,6 +64,7 @@ Ruv4_b uv4_b 0 100
 Rua2 ua2 0 100
 Rua4 ua4 0 100
 Raz az 0 100
+Razt azt 0 100
 Rrf rf 0 100
 Rflp flp 0 100
 

@@ -1,6 +1,6 @@
 * dac_core: units, integrator capacitors and switches of the sar_adc DAC
 
-.subckt dac_core VIN OUT X A F S1 S2 S3 S4 U2 U4 T B VREFP VREFN VCM VSUM SMP SMP_B AZ AZ_B RF RF_B FLP FLP_B UA2 UA2_B UV2 UV2_B UA4 UA4_B UV4 UV4_B RS RS_B SH SH_B VDDA VSS
+.subckt dac_core VIN OUT X A F S1 S2 S3 S4 U2 U4 T B VREFP VREFN VCM VSUM SMP SMP_B AZ AZ_B AZT AZT_B RF RF_B FLP FLP_B UA2 UA2_B UV2 UV2_B UA4 UA4_B UV4 UV4_B RS RS_B SH SH_B VDDA VSS
 
 * units, 100 fF each, sharing plate on top
 Xunit1 S1 VSUM sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
@@ -95,12 +95,13 @@ Xmatch1dp S1 VSS S1 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.12
 
 * reset S4 to VCM
 * S4 is pulled up to VCM, so here the PMOS source sits at VCM.
-* The PMOS dummy is a little over half size. RS falls before RS_B rises, so the NMOS opens
-* while the PMOS still holds S4 at VCM, and half-size dummies leave S4 2.0 to 3.7 mV above VCM
-* after each reset, against 0 to 1.7 mV on S2 (step runs of the model bench). The pairs' steps
-* then differ by a code-dependent amount, which took the model's SNDR at fast_hot to 42.7 dB.
-* Wider dummies bring S4 down in situ but away from VCM in the halving row, whose phases have
-* no skew: at 1.1 that row reached 0.24 LSB at fast_hot. 1.05 keeps it at 0.18 LSB.
+* The PMOS dummy is a little over half size. RS used to fall before RS_B rose, so the NMOS
+* opened while the PMOS still held S4 at VCM, and half-size dummies left S4 2.0 to 3.7 mV above
+* VCM after each reset, against 0 to 1.7 mV on S2 (step runs of the model bench). The pairs'
+* steps then differed by a code-dependent amount, which took the model's SNDR at fast_hot to
+* 42.7 dB. Wider dummies bring S4 down in situ but away from VCM in the halving row, whose
+* phases have no skew: at 1.1 that row reached 0.24 LSB at fast_hot. 1.05 keeps it at 0.18 LSB.
+* RS and RS_B now switch together, so this size is still to be set again in situ.
 Xreset4n S4 RS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xreset4p S4 RS_B VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xreset4dn S4 RS_B S4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -160,10 +161,11 @@ Xzerox B AZ X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 
 * auto-zero of T
 * Cls closes the auto-zero loop through this gate, so it is wide for a pole far above crossover.
-Xzeroton T AZ OUT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xzerotop T AZ_B OUT VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xzerotdn T AZ_B T VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xzerotdp T AZ T VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* It has its own phase, which opens after AZ, so B is still held while the X switch opens.
+Xzeroton T AZT OUT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xzerotop T AZT_B OUT VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xzerotdn T AZT_B T VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xzerotdp T AZT T VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * refresh of Cls
 Xrefreshtn T RF VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
