@@ -39,14 +39,17 @@ Rsmp_b smp_b_source smp_b 100
 
 * reset in the first half of every later period, share in the second
 * The order is that of phase_gen: RS opens with the U plates already on VSUM, and SH closes only
-* after RS has opened. Each phase and its complement switch together, as they do there.
-Vrs rs_source 0 PULSE(0 {vdd} {1.05 * period} {edge} {edge} {0.4 * period} {period})
+* after RS has opened. Each phase and its complement start their edges together, and the edge
+* times are those that phase_gen gives in situ at tt (10 to 90 % in the steps testbench: RS
+* falls in 121 ps and rises in 214 ps, RS_B 147 and 315 ps, SH 93 and 149 ps, SH_B 205 and
+* 232 ps), each divided by 0.8 for a whole ramp. The second edges start together as well.
+Vrs rs_source 0 PULSE(0 {vdd} {1.05 * period} 0.27n 0.15n {0.4 * period + edge - 0.27n} {period})
 Rrs rs_source rs 100
-Vrs_b rs_b_source 0 PULSE({vdd} 0 {1.05 * period} {edge} {edge} {0.4 * period} {period})
+Vrs_b rs_b_source 0 PULSE({vdd} 0 {1.05 * period} 0.18n 0.39n {0.4 * period + edge - 0.18n} {period})
 Rrs_b rs_b_source rs_b 100
-Vsh sh_source 0 PULSE(0 {vdd} {1.55 * period} {edge} {edge} {0.4 * period} {period})
+Vsh sh_source 0 PULSE(0 {vdd} {1.55 * period} 0.19n 0.12n {0.4 * period + edge - 0.19n} {period})
 Rsh sh_source sh 100
-Vsh_b sh_b_source 0 PULSE({vdd} 0 {1.55 * period} {edge} {edge} {0.4 * period} {period})
+Vsh_b sh_b_source 0 PULSE({vdd} 0 {1.55 * period} 0.26n 0.29n {0.4 * period + edge - 0.26n} {period})
 Rsh_b sh_b_source sh_b 100
 
 * U plates on VSUM, every other switch open

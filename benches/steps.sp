@@ -19,98 +19,95 @@ xcore clk track integrate_en compare_en decision vin vrefp vrefn vcm vsum ibias 
 
 * threshold probes
 * Each switch device is copied with its source held at VSUM, VCM and VREFP, its drain 0.1 V
-* away and its body where the core puts it. The gate is swept from the source, and the
-* threshold is where the drain current reaches 0.1 uA per square.
-.subckt threshold_nstd sweep source params: w=1 l=1
-Bgate gate 0 v = v(source) + v(sweep)
+* away, its gate 0.5 V past its source and its body where the core puts it. Its threshold is the
+* model's own (vth of the BSIM4 instance), so the probes stay static through the transient.
+* A DC sweep of the gate took the whole circuit through every point of it as well, which made
+* the deck slower and, at fast_hot, stalled in gmin stepping.
+.subckt threshold_nstd source params: w=1 l=1
+Vgate gate source 0.5
 Vdrain drain source 0.1
 Xdevice drain gate source 0 sky130_fd_pr__nfet_01v8 w={w} l={l} ad={0.29 * w} as={0.29 * w}
 + pd={2 * w + 0.58} ps={2 * w + 0.58}
-Bcriterion criterion 0 v = log10(abs(i(Vdrain)) * {l} / ({w} * 1e-7) + 1e-30)
 .ends threshold_nstd
 
-.subckt threshold_nlvt sweep source params: w=1 l=1
-Bgate gate 0 v = v(source) + v(sweep)
+.subckt threshold_nlvt source params: w=1 l=1
+Vgate gate source 0.5
 Vdrain drain source 0.1
 Xdevice drain gate source 0 sky130_fd_pr__nfet_01v8_lvt w={w} l={l} ad={0.29 * w} as={0.29 * w}
 + pd={2 * w + 0.58} ps={2 * w + 0.58}
-Bcriterion criterion 0 v = log10(abs(i(Vdrain)) * {l} / ({w} * 1e-7) + 1e-30)
 .ends threshold_nlvt
 
-.subckt threshold_pstd sweep source body params: w=1 l=1
-Bgate gate 0 v = v(source) - v(sweep)
+.subckt threshold_pstd source body params: w=1 l=1
+Vgate source gate 0.5
 Vdrain source drain 0.1
 Xdevice drain gate source body sky130_fd_pr__pfet_01v8 w={w} l={l} ad={0.29 * w} as={0.29 * w}
 + pd={2 * w + 0.58} ps={2 * w + 0.58}
-Bcriterion criterion 0 v = log10(abs(i(Vdrain)) * {l} / ({w} * 1e-7) + 1e-30)
 .ends threshold_pstd
 
-.subckt threshold_plvt sweep source body params: w=1 l=1
-Bgate gate 0 v = v(source) - v(sweep)
+.subckt threshold_plvt source body params: w=1 l=1
+Vgate source gate 0.5
 Vdrain source drain 0.1
 Xdevice drain gate source body sky130_fd_pr__pfet_01v8_lvt w={w} l={l} ad={0.29 * w} as={0.29 * w}
 + pd={2 * w + 0.58} ps={2 * w + 0.58}
-Bcriterion criterion 0 v = log10(abs(i(Vdrain)) * {l} / ({w} * 1e-7) + 1e-30)
 .ends threshold_plvt
 
-Vsweep sweep 0 0
 Vlevel_low level_low 0 {vsum}
 Vlevel_mid level_mid 0 {vcm}
 Vlevel_high level_high 0 {vrefp}
 Vbody body 0 {vdd}
 
 * device kinds, named by flavour, W and L in hundredths of a micron, as in dac_core
-xnlvt_300_050_low sweep level_low threshold_nlvt w=3 l=0.5
-xnlvt_300_050_mid sweep level_mid threshold_nlvt w=3 l=0.5
-xnlvt_300_050_high sweep level_high threshold_nlvt w=3 l=0.5
-xnlvt_150_050_low sweep level_low threshold_nlvt w=1.5 l=0.5
-xnlvt_150_050_mid sweep level_mid threshold_nlvt w=1.5 l=0.5
-xnlvt_150_050_high sweep level_high threshold_nlvt w=1.5 l=0.5
-xnlvt_100_035_low sweep level_low threshold_nlvt w=1 l=0.35
-xnlvt_100_035_mid sweep level_mid threshold_nlvt w=1 l=0.35
-xnlvt_100_035_high sweep level_high threshold_nlvt w=1 l=0.35
-xnlvt_050_035_low sweep level_low threshold_nlvt w=0.5 l=0.35
-xnlvt_050_035_mid sweep level_mid threshold_nlvt w=0.5 l=0.35
-xnlvt_050_035_high sweep level_high threshold_nlvt w=0.5 l=0.35
-xplvt_084_100_low sweep level_low body threshold_plvt w=0.84 l=1
-xplvt_084_100_mid sweep level_mid body threshold_plvt w=0.84 l=1
-xplvt_084_100_high sweep level_high body threshold_plvt w=0.84 l=1
-xplvt_042_100_low sweep level_low body threshold_plvt w=0.42 l=1
-xplvt_042_100_mid sweep level_mid body threshold_plvt w=0.42 l=1
-xplvt_042_100_high sweep level_high body threshold_plvt w=0.42 l=1
-xplvt_200_035_low sweep level_low body threshold_plvt w=2 l=0.35
-xplvt_200_035_mid sweep level_mid body threshold_plvt w=2 l=0.35
-xplvt_200_035_high sweep level_high body threshold_plvt w=2 l=0.35
-xplvt_105_035_low sweep level_low body threshold_plvt w=1.05 l=0.35
-xplvt_105_035_mid sweep level_mid body threshold_plvt w=1.05 l=0.35
-xplvt_105_035_high sweep level_high body threshold_plvt w=1.05 l=0.35
-xplvt_200_100_low sweep level_low body threshold_plvt w=2 l=1
-xplvt_200_100_mid sweep level_mid body threshold_plvt w=2 l=1
-xplvt_200_100_high sweep level_high body threshold_plvt w=2 l=1
-xplvt_100_100_low sweep level_low body threshold_plvt w=1 l=1
-xplvt_100_100_mid sweep level_mid body threshold_plvt w=1 l=1
-xplvt_100_100_high sweep level_high body threshold_plvt w=1 l=1
-xnstd_084_015_low sweep level_low threshold_nstd w=0.84 l=0.15
-xnstd_084_015_mid sweep level_mid threshold_nstd w=0.84 l=0.15
-xnstd_084_015_high sweep level_high threshold_nstd w=0.84 l=0.15
-xnstd_042_015_low sweep level_low threshold_nstd w=0.42 l=0.15
-xnstd_042_015_mid sweep level_mid threshold_nstd w=0.42 l=0.15
-xnstd_042_015_high sweep level_high threshold_nstd w=0.42 l=0.15
-xnstd_052_015_low sweep level_low threshold_nstd w=0.525 l=0.15
-xnstd_052_015_mid sweep level_mid threshold_nstd w=0.525 l=0.15
-xnstd_052_015_high sweep level_high threshold_nstd w=0.525 l=0.15
-xnstd_084_035_low sweep level_low threshold_nstd w=0.84 l=0.35
-xnstd_084_035_mid sweep level_mid threshold_nstd w=0.84 l=0.35
-xnstd_084_035_high sweep level_high threshold_nstd w=0.84 l=0.35
-xnstd_042_035_low sweep level_low threshold_nstd w=0.42 l=0.35
-xnstd_042_035_mid sweep level_mid threshold_nstd w=0.42 l=0.35
-xnstd_042_035_high sweep level_high threshold_nstd w=0.42 l=0.35
-xpstd_084_035_low sweep level_low body threshold_pstd w=0.84 l=0.35
-xpstd_084_035_mid sweep level_mid body threshold_pstd w=0.84 l=0.35
-xpstd_084_035_high sweep level_high body threshold_pstd w=0.84 l=0.35
-xpstd_042_035_low sweep level_low body threshold_pstd w=0.42 l=0.35
-xpstd_042_035_mid sweep level_mid body threshold_pstd w=0.42 l=0.35
-xpstd_042_035_high sweep level_high body threshold_pstd w=0.42 l=0.35
+xnlvt_300_050_low level_low threshold_nlvt w=3 l=0.5
+xnlvt_300_050_mid level_mid threshold_nlvt w=3 l=0.5
+xnlvt_300_050_high level_high threshold_nlvt w=3 l=0.5
+xnlvt_150_050_low level_low threshold_nlvt w=1.5 l=0.5
+xnlvt_150_050_mid level_mid threshold_nlvt w=1.5 l=0.5
+xnlvt_150_050_high level_high threshold_nlvt w=1.5 l=0.5
+xnlvt_100_035_low level_low threshold_nlvt w=1 l=0.35
+xnlvt_100_035_mid level_mid threshold_nlvt w=1 l=0.35
+xnlvt_100_035_high level_high threshold_nlvt w=1 l=0.35
+xnlvt_050_035_low level_low threshold_nlvt w=0.5 l=0.35
+xnlvt_050_035_mid level_mid threshold_nlvt w=0.5 l=0.35
+xnlvt_050_035_high level_high threshold_nlvt w=0.5 l=0.35
+xplvt_084_100_low level_low body threshold_plvt w=0.84 l=1
+xplvt_084_100_mid level_mid body threshold_plvt w=0.84 l=1
+xplvt_084_100_high level_high body threshold_plvt w=0.84 l=1
+xplvt_042_100_low level_low body threshold_plvt w=0.42 l=1
+xplvt_042_100_mid level_mid body threshold_plvt w=0.42 l=1
+xplvt_042_100_high level_high body threshold_plvt w=0.42 l=1
+xplvt_200_035_low level_low body threshold_plvt w=2 l=0.35
+xplvt_200_035_mid level_mid body threshold_plvt w=2 l=0.35
+xplvt_200_035_high level_high body threshold_plvt w=2 l=0.35
+xplvt_105_035_low level_low body threshold_plvt w=1.05 l=0.35
+xplvt_105_035_mid level_mid body threshold_plvt w=1.05 l=0.35
+xplvt_105_035_high level_high body threshold_plvt w=1.05 l=0.35
+xplvt_200_100_low level_low body threshold_plvt w=2 l=1
+xplvt_200_100_mid level_mid body threshold_plvt w=2 l=1
+xplvt_200_100_high level_high body threshold_plvt w=2 l=1
+xplvt_100_100_low level_low body threshold_plvt w=1 l=1
+xplvt_100_100_mid level_mid body threshold_plvt w=1 l=1
+xplvt_100_100_high level_high body threshold_plvt w=1 l=1
+xnstd_084_015_low level_low threshold_nstd w=0.84 l=0.15
+xnstd_084_015_mid level_mid threshold_nstd w=0.84 l=0.15
+xnstd_084_015_high level_high threshold_nstd w=0.84 l=0.15
+xnstd_042_015_low level_low threshold_nstd w=0.42 l=0.15
+xnstd_042_015_mid level_mid threshold_nstd w=0.42 l=0.15
+xnstd_042_015_high level_high threshold_nstd w=0.42 l=0.15
+xnstd_052_015_low level_low threshold_nstd w=0.525 l=0.15
+xnstd_052_015_mid level_mid threshold_nstd w=0.525 l=0.15
+xnstd_052_015_high level_high threshold_nstd w=0.525 l=0.15
+xnstd_084_035_low level_low threshold_nstd w=0.84 l=0.35
+xnstd_084_035_mid level_mid threshold_nstd w=0.84 l=0.35
+xnstd_084_035_high level_high threshold_nstd w=0.84 l=0.35
+xnstd_042_035_low level_low threshold_nstd w=0.42 l=0.35
+xnstd_042_035_mid level_mid threshold_nstd w=0.42 l=0.35
+xnstd_042_035_high level_high threshold_nstd w=0.42 l=0.35
+xpstd_084_035_low level_low body threshold_pstd w=0.84 l=0.35
+xpstd_084_035_mid level_mid body threshold_pstd w=0.84 l=0.35
+xpstd_084_035_high level_high body threshold_pstd w=0.84 l=0.35
+xpstd_042_035_low level_low body threshold_pstd w=0.42 l=0.35
+xpstd_042_035_mid level_mid body threshold_pstd w=0.42 l=0.35
+xpstd_042_035_high level_high body threshold_pstd w=0.42 l=0.35
 
 .save v(xcore.out) v(xcore.s1) v(xcore.s2) v(xcore.s3) v(xcore.s4) v(xcore.u2) v(xcore.u4)
 + v(xcore.a) v(xcore.cmp) v(vin) v(vcm) v(vsum) v(vrefp) v(vrefn) v(vddd_source)
@@ -132,9 +129,11 @@ let period = 100e-9
 * off, dummy on) is looked for in the second conversion. Integration 1 runs from 13.5 periods
 * with U4 selected, integration 2 from 14.5 with U2. A new kind needs its name in kinds and its
 * three probes above.
-set kinds = ( nlvt_300_050 nlvt_150_050 nlvt_100_035 nlvt_050_035 plvt_084_100 plvt_042_100
-+ plvt_200_035 plvt_105_035 plvt_200_100 plvt_100_100 nstd_084_015 nstd_042_015 nstd_052_015
-+ nstd_084_035 nstd_042_035 pstd_084_035 pstd_042_035 )
+set kinds_nlvt = ( nlvt_300_050 nlvt_150_050 nlvt_100_035 nlvt_050_035 )
+set kinds_plvt = ( plvt_084_100 plvt_042_100 plvt_200_035 plvt_105_035 plvt_200_100 plvt_100_100 )
+set kinds_nstd = ( nstd_084_015 nstd_042_015 nstd_052_015 nstd_084_035 nstd_042_035 )
+set kinds_pstd = ( pstd_084_035 pstd_042_035 )
+set kinds = ( $kinds_nlvt $kinds_plvt $kinds_nstd $kinds_pstd )
 set pairs = (
 + reset_s2_n n xcore.rs vcm nlvt_300_050 xcore.rs_b xcore.s2 nlvt_150_050 13.9
 + reset_s2_p p xcore.rs_b vcm plvt_084_100 xcore.rs xcore.s2 plvt_042_100 13.9
@@ -154,26 +153,62 @@ set pairs = (
 + charge_s4 n xcore.smp vrefn nstd_084_035 xcore.smp_b xcore.s4 nstd_042_035 11.9 )
 let fields = 9
 
-* thresholds
-* The whole circuit stays in the DC sweep, so every step of it is one more operating point of
-* the core, which converges in a few iterations from the last.
-foreach kind $kinds
+foreach kind $kinds_nlvt
   foreach level low mid high
-    save v(x{$kind}_{$level}.criterion)
+    save @m.x{$kind}_{$level}.xdevice.msky130_fd_pr__nfet_01v8_lvt[vth]
   end
 end
-dc vsweep 0 1.8 5m
-set threshold_plot = $curplot
-foreach kind $kinds
+foreach kind $kinds_plvt
   foreach level low mid high
-    meas dc threshold when v(x{$kind}_{$level}.criterion)=0
-    let vth_{$kind}_{$level} = threshold
-    let vth_mv = 1000 * threshold
+    save @m.x{$kind}_{$level}.xdevice.msky130_fd_pr__pfet_01v8_lvt[vth]
+  end
+end
+foreach kind $kinds_nstd
+  foreach level low mid high
+    save @m.x{$kind}_{$level}.xdevice.msky130_fd_pr__nfet_01v8[vth]
+  end
+end
+foreach kind $kinds_pstd
+  foreach level low mid high
+    save @m.x{$kind}_{$level}.xdevice.msky130_fd_pr__pfet_01v8[vth]
+  end
+end
+run
+
+* thresholds
+foreach kind $kinds_nlvt
+  foreach level low mid high
+    let probe = @m.x{$kind}_{$level}.xdevice.msky130_fd_pr__nfet_01v8_lvt[vth]
+    let vth_{$kind}_{$level} = abs(probe[0])
+    let vth_mv = 1000 * abs(probe[0])
     echo "vth_mv_{$kind}_{$level} = $&vth_mv"
   end
 end
-
-run
+foreach kind $kinds_plvt
+  foreach level low mid high
+    let probe = @m.x{$kind}_{$level}.xdevice.msky130_fd_pr__pfet_01v8_lvt[vth]
+    let vth_{$kind}_{$level} = abs(probe[0])
+    let vth_mv = 1000 * abs(probe[0])
+    echo "vth_mv_{$kind}_{$level} = $&vth_mv"
+  end
+end
+foreach kind $kinds_nstd
+  foreach level low mid high
+    let probe = @m.x{$kind}_{$level}.xdevice.msky130_fd_pr__nfet_01v8[vth]
+    let vth_{$kind}_{$level} = abs(probe[0])
+    let vth_mv = 1000 * abs(probe[0])
+    echo "vth_mv_{$kind}_{$level} = $&vth_mv"
+  end
+end
+foreach kind $kinds_pstd
+  foreach level low mid high
+    let probe = @m.x{$kind}_{$level}.xdevice.msky130_fd_pr__pfet_01v8[vth]
+    let vth_{$kind}_{$level} = abs(probe[0])
+    let vth_mv = 1000 * abs(probe[0])
+    echo "vth_mv_{$kind}_{$level} = $&vth_mv"
+  end
+end
+set threshold_plot = $curplot
 
 * skews
 * Each device is taken to conduct while its gate is past its source by its threshold, which is

@@ -227,24 +227,110 @@ continue the numbering of the plan's review with letters.
      - The overrange testbench converts VIN at VDDA and at 0 V on transistors, then an in-range
        level that was converted before.
      - Own rows overrange_high, overrange_low and overrange_recovery at fast_hot.
-   * - H
+
+Found in our own runs
+---------------------
+
+These two faults were found in our runs after that review, and continue the plan's numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
      - Slow mode at ff, 1.62 V and 105 C. The n+ junctions on A and the U plates take charge
        from Cint, so Vo drifts by 0.33 mV/us (0.20 mV/us with the drawn areas) and the last
        decisions of a 10 us conversion see it 2.5 mV higher. The nine levels give 1.71 LSB.
      - high
      - Not mended yet. A drawn balance of p+ on A brought this case to 1.44 LSB but the slow
        mode at ff, 1.98 V, 105 C to 1.67 LSB, so it was not kept. With the drift balanced, the
-       slow mode at 105 C keeps the step errors of the S4 reset (case I), whose mend in
+       slow mode at 105 C keeps the step errors of the S4 reset (row 18), whose mend in
        phase_gen comes first (doc/notes/slow-mode-a-leakage.rst).
      - conversion_slow at fast_hot_low_supply in `make crossings` (doc/crossings.rst); pending
        row slow_mode_a_leakage.
-   * - I
+   * - 18
      - The model's first runs. S4 kept 2 to 3.7 mV after each reset to VCM in situ, against 0
        to 1.7 mV on S2, because RS falls one inverter delay before RS_B rises. The difference
        between the pairs moves U4 steps against U2 steps and took the model's SNDR at fast_hot
        to 42.7 dB at -0.5 dBFS.
      - medium
-     - The S4 reset's PMOS dummy at 1.05/0.35, the widest that keeps the halving row within
-       0.2 LSB (doc/notes/s4-reset-residue.rst). Aligning RS and RS_B in phase_gen is the mend
-       at the cause and is not done.
-     - sndr_model at every corner, and the halving row of the drawn core.
+     - First the S4 reset's PMOS dummy at 1.05/0.35 (doc/notes/s4-reset-residue.rst). Now RS
+       and RS_B switch together (row J below) and the reset dummies are sized in situ.
+     - sndr_model at every corner, and halving_in_situ on the steps testbench.
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+The landing with the drawn core, the model and the logic was reviewed again, part by part. The
+rows below carry that review's letters. Its other cases (the model's noise terms and seeds, the
+logic and the layout script) are taken up with the noise model and the logic and layout repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - J
+     - Every complement in phase_gen was an inverter after its phase's buffer, so it lagged by
+       0.1 to 0.5 ns. At the S4 reset the NMOS opened while the PMOS still conducted, and S4
+       kept 2.5 to 3.7 mV at fast_hot. The halving row of dac_core drives ideal phases and
+       saw far less, and the S4 reset dummy had been sized to that row.
+     - high
+     - Each phase and its complement are driven from the same internal node by a buffer and an
+       inverter of the same output stage, with a cross-coupled pair across the two lines
+       (doc/notes/phase-order.rst). The reset dummies were sized again against the steps
+       testbench, which runs phase_gen.
+     - steps at every corner prints the skew of each main switch and its dummy at the devices'
+       thresholds, and the levels S2 and S4 keep, selected and idle.
+   * - K
+     - The halving row held the worst single unsigned step, which is not what the 0.2 LSB budget
+       line limits: signed errors of both pairs combine into a larger nine-level error.
+     - medium
+     - sar/linearity.py turns the signed share errors, the kept levels and the drifts of both
+       pairs into the converter's transfer function, from which the nine-level error and the
+       all-code INL and DNL follow.
+     - Row halving_in_situ on steps at every corner; tests/test_halving.py.
+   * - N
+     - Neither circuit fault moved a figure that the model reads.
+     - medium
+     - The model reads its step and halving figures from the steps deck, the deck of the row
+       halving_in_situ. The share-dummy fault moves to that row once the row passes without
+       it; until then it stays on the dac_core halving row, and the move is on the pending
+       list (share_dummy_fault_in_situ).
+     - [[fault]] share_dummy_full_size in signoff/dac_core.toml.
+   * - U
+     - The transistor nine levels ran twice at every corner, in conversion_fast and in the model
+       testbench.
+     - medium
+     - conversion_fast is one command testbench that runs the nine levels once a corner, the
+       block decks beside them, and the model after them. The locked rows sndr_model and
+       model_agreement read it.
+     - The README's run-time table.
+   * - V
+     - The selected unit's reset opened on the edge that put its U plate back on VSUM, so the
+       selected and idle units kept levels 0.4 to 1.3 mV apart. Aligned complements alone would
+       also let T's PMOS open before the X switch at the end of auto-zero.
+     - high
+     - RS is held closed until the selected unit's delayed UV is back, and SH follows the
+       delayed, opened RS. The T switches have a phase of their own, AZT, which opens after the
+       delayed AZ, and RF follows the delayed AZT.
+     - steps and summing at every corner; both at the crossings and at sf and fs at 105 C in
+       `make crossings` (doc/crossings.rst).
+   * - W
+     - A level that both pairs keep after their resets is no offset. Each pair's charge tends
+       towards it, so the thresholds move with bit position. 2 mV on all four levels gives an
+       all-code INL of 1.04 LSB and a DNL of 1.28 LSB with an LSB of Vref/256, while the nine
+       levels at code centres convert to their codes.
+     - high
+     - One row, halving_in_situ, on the largest of the nine-level error and the all-code INL
+       and DNL that the measured shares and levels give.
+     - tests/test_halving.py (the case above), and halving_in_situ at every corner.
