@@ -336,8 +336,8 @@ sar_ctrl is the placed block of the OpenROAD flow.
      - 330 um2
      - estimate from its devices
    * - phase_gen
-     - 620 um2
-     - estimate from its 60 kit cells
+     - 870 um2
+     - estimate from its 89 kit cells
    * - sar_ctrl
      - 4 900 um2 (70 x 70 um)
      - die of the OpenROAD flow, 47 % of its core used after routing
@@ -393,12 +393,12 @@ draws it from fixed seeds in the model.
      - 1.54 mV (SNR 46.7 dB at -0.5 dBFS)
      - 1.67 mV (SNR 46.0 dB)
 
-The rest of the gap to the model's SNDR is static: the step gain error, the reset levels of the
-two pairs (doc/notes/s4-reset-residue.rst) and the halving errors, each taken from the model
-testbench's step runs. Capacitor mismatch of the units (cap_mim_m3_1, 0.066 % for 100 fF) is
-drawn once with a fixed seed. By the bound of the reference paper (Section 3.2, equation 17,
-|e|/Vref of about 0.676 sigma_u/C_u, sar/mismatch.py) it is worth 0.45 mV, and 0.66 mV with
-every deviation at its worst against the code (1.008 times the largest deviation at 8 bits).
+The rest of the gap to the model's SNDR is static: the step gain error, the reset levels of the two
+pairs (doc/notes/s4-reset-residue.rst) and the halving errors, each taken from the steps deck that
+conversion_fast runs. Capacitor mismatch of the units (cap_mim_m3_1, 0.066 % for 100 fF) is drawn
+once with a fixed seed. By the bound of the reference paper (Section 3.2, equation 17, |e|/Vref of
+about 0.676 sigma_u/C_u, sar/mismatch.py) it is worth 0.45 mV, and 0.66 mV with every deviation at
+its worst against the code (1.008 times the largest deviation at 8 bits).
 
 Known limits
 ------------
@@ -409,8 +409,11 @@ Known limits
   that drift is balanced (doc/notes/slow-mode-a-leakage.rst).
 - The S1-S2 share gate and the S2 reset leak 45.7 and 36.5 pA at ff, 105 C and 1.62 V, above the
   plan's 10 pA for an S node (doc/switches.rst).
-- S4 keeps more charge from its reset than S2, because RS falls before RS_B rises. The model's
-  SNDR at fast_hot meets 43 dB by 0.1 dB.
+- After each reset S2 and S4 keep levels of up to about 1.4 mV (S2 at slow_cold), and the
+  selected and idle units differ by 0.5 to 0.8 mV. Turned into the converter's linearity by the
+  steps testbench, these give 0.21 to 0.89 LSB against the 0.2 LSB of the halving budget line
+  (row halving_in_situ, doc/notes/reset-dummies-in-situ.rst). The halving row of the block alone
+  misses as well, because the dummies are sized to the whole circuit.
 - The model's block runs in conversion_fast use the fast bias only. The model carries a leakage
   drift of Vo, but the testbench gives it none, so the model says nothing of the slow mode.
 - The model agrees with the transistors within 1 LSB on the nine levels, which is the limit of
