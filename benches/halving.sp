@@ -6,8 +6,8 @@ dac_core halving of both sharing pairs over seven shares
 .param edge = 0.5n
 .option trtol=1
 
-xdut vin out x a f s1 s2 s3 s4 u2 u4 t b vrefp vrefn vcm vsum smp smp_b az az_b azt azt_b
-+ rf rf_b flp flp_b ua2 ua2_b uv2 uv2_b ua4 ua4_b uv4 uv4_b rs rs_b sh sh_b vdda 0 dac_core
+xdut vin out x a f s1 s2 s3 s4 u2 u4 t b vrefp vrefn vcm vsum smp smp_b az az_b rf rf_b flp flp_b
++ ua2 ua2_b uv2 uv2_b ua4 ua4_b uv4 uv4_b rs rs_b sh sh_b vdda 0 dac_core
 
 * supply and references through their source impedances
 Vvdda vdda 0 {vdd}
@@ -38,18 +38,13 @@ Vsmp_b smp_b_source 0 PWL(0 0 {period - edge} 0 {period} {vdd})
 Rsmp_b smp_b_source smp_b 100
 
 * reset in the first half of every later period, share in the second
-* The order is that of phase_gen: RS opens with the U plates already on VSUM, and SH closes only
-* after RS has opened. Each phase and its complement start their edges together, and the edge
-* times are those that phase_gen gives in situ at tt (10 to 90 % in the steps testbench: RS
-* falls in 121 ps and rises in 214 ps, RS_B 147 and 315 ps, SH 93 and 149 ps, SH_B 205 and
-* 232 ps), each divided by 0.8 for a whole ramp. The second edges start together as well.
-Vrs rs_source 0 PULSE(0 {vdd} {1.05 * period} 0.27n 0.15n {0.4 * period + edge - 0.27n} {period})
+Vrs rs_source 0 PULSE(0 {vdd} {1.05 * period} {edge} {edge} {0.4 * period} {period})
 Rrs rs_source rs 100
-Vrs_b rs_b_source 0 PULSE({vdd} 0 {1.05 * period} 0.18n 0.39n {0.4 * period + edge - 0.18n} {period})
+Vrs_b rs_b_source 0 PULSE({vdd} 0 {1.05 * period} {edge} {edge} {0.4 * period} {period})
 Rrs_b rs_b_source rs_b 100
-Vsh sh_source 0 PULSE(0 {vdd} {1.55 * period} 0.19n 0.12n {0.4 * period + edge - 0.19n} {period})
+Vsh sh_source 0 PULSE(0 {vdd} {1.55 * period} {edge} {edge} {0.4 * period} {period})
 Rsh sh_source sh 100
-Vsh_b sh_b_source 0 PULSE({vdd} 0 {1.55 * period} 0.26n 0.29n {0.4 * period + edge - 0.26n} {period})
+Vsh_b sh_b_source 0 PULSE({vdd} 0 {1.55 * period} {edge} {edge} {0.4 * period} {period})
 Rsh_b sh_b_source sh_b 100
 
 * U plates on VSUM, every other switch open
@@ -59,7 +54,6 @@ Ruv4 on uv4 100
 Rua2_b on ua2_b 100
 Rua4_b on ua4_b 100
 Raz_b on az_b 100
-Razt_b on azt_b 100
 Rrf_b on rf_b 100
 Rflp_b on flp_b 100
 Ruv2_b uv2_b 0 100
@@ -67,7 +61,6 @@ Ruv4_b uv4_b 0 100
 Rua2 ua2 0 100
 Rua4 ua4 0 100
 Raz az 0 100
-Razt azt 0 100
 Rrf rf 0 100
 Rflp flp 0 100
 

@@ -9,18 +9,18 @@
 
 .subckt integrator CLK TRACK INTEGRATE_EN COMPARE_EN DECISION VIN VREFP VREFN VCM VSUM IBIAS
 + FAST VDDA VDDD VSS
-xphases CLK TRACK INTEGRATE_EN COMPARE_EN DECISION smp smp_b az az_b azt azt_b rf rf_b
-+ flp flp_b ua2 ua2_b uv2 uv2_b ua4 ua4_b uv4 uv4_b rs rs_b sh sh_b cmp VDDD VSS phase_gen
-xdac VIN out x a f s1 s2 s3 s4 u2 u4 t b VREFP VREFN VCM VSUM smp smp_b az az_b azt azt_b
-+ rf rf_b flp flp_b ua2 ua2_b uv2 uv2_b ua4 ua4_b uv4 uv4_b rs rs_b sh sh_b VDDA VSS dac_core
+xphases CLK TRACK INTEGRATE_EN COMPARE_EN DECISION smp smp_b az az_b rf rf_b flp flp_b
++ ua2 ua2_b uv2 uv2_b ua4 ua4_b uv4 uv4_b rs rs_b sh sh_b cmp VDDD VSS phase_gen
+xdac VIN out x a f s1 s2 s3 s4 u2 u4 t b VREFP VREFN VCM VSUM smp smp_b az az_b rf rf_b flp flp_b
++ ua2 ua2_b uv2 uv2_b ua4 ua4_b uv4 uv4_b rs rs_b sh sh_b VDDA VSS dac_core
 xinput_filter VSUM inp VSS ota_filter
 xota inp x out IBIAS FAST VDDA VSS ota
 xcomp out VCM cmp comp VDDA VSS comparator
 * the flip-flop that takes the decision
 xcapture comp CLK VSS VSS VDDD VDDD decision_q sky130_fd_sc_hd__dfxtp_1
 xloads out inp cmp comp VIN VSS core_loads
-xphase_loads CLK TRACK INTEGRATE_EN COMPARE_EN DECISION smp smp_b az az_b azt azt_b rf rf_b
-+ flp flp_b ua2 ua2_b uv2 uv2_b ua4 ua4_b uv4 uv4_b rs rs_b sh sh_b VSS phase_loads
+xphase_loads CLK TRACK INTEGRATE_EN COMPARE_EN DECISION smp smp_b az az_b rf rf_b flp flp_b
++ ua2 ua2_b uv2 uv2_b ua4 ua4_b uv4 uv4_b rs rs_b sh sh_b VSS phase_loads
 .ends integrator
 
 * supplies and references through their source impedances

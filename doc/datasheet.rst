@@ -336,8 +336,8 @@ sar_ctrl is the placed block of the OpenROAD flow.
      - 330 um2
      - estimate from its devices
    * - phase_gen
-     - 870 um2
-     - estimate from its 89 kit cells
+     - 620 um2
+     - estimate from its 60 kit cells
    * - sar_ctrl
      - 4 900 um2 (70 x 70 um)
      - die of the OpenROAD flow, 47 % of its core used after routing
@@ -409,11 +409,10 @@ Known limits
   that drift is balanced (doc/notes/slow-mode-a-leakage.rst).
 - The S1-S2 share gate and the S2 reset leak 45.7 and 36.5 pA at ff, 105 C and 1.62 V, above the
   plan's 10 pA for an S node (doc/switches.rst).
-- After each reset S2 and S4 keep levels of up to about 1.4 mV (S2 at slow_cold), and the
-  selected and idle units differ by 0.5 to 0.8 mV. Turned into the converter's linearity by the
-  steps testbench, these give 0.21 to 0.89 LSB against the 0.2 LSB of the halving budget line
-  (row halving_in_situ, doc/notes/reset-dummies-in-situ.rst). The halving row of the block alone
-  misses as well, because the dummies are sized to the whole circuit.
+- S4 keeps more charge from its reset than S2, because RS falls before RS_B rises. The model's
+  SNDR at fast_hot meets 43 dB by 0.1 dB. Turned into the converter's linearity by the steps
+  testbench, the levels that both pairs keep give 2.0 to 2.1 LSB of all-code DNL against the
+  0.2 LSB of the halving budget line (row halving_in_situ, unmet).
 - The model's block runs in conversion_fast use the fast bias only. The model carries a leakage
   drift of Vo, but the testbench gives it none, so the model says nothing of the slow mode.
 - The model agrees with the transistors within 1 LSB on the nine levels, which is the limit of

@@ -259,8 +259,8 @@ These two faults were found in our runs after that review, and continue the plan
        between the pairs moves U4 steps against U2 steps and took the model's SNDR at fast_hot
        to 42.7 dB at -0.5 dBFS.
      - medium
-     - First the S4 reset's PMOS dummy at 1.05/0.35 (doc/notes/s4-reset-residue.rst). Now RS
-       and RS_B switch together (row J below) and the reset dummies are sized in situ.
+     - The S4 reset's PMOS dummy at 1.05/0.35 (doc/notes/s4-reset-residue.rst). The mend at the
+       cause, RS and RS_B switching together, is row J below and is not in the design yet.
      - sndr_model at every corner, and halving_in_situ on the steps testbench.
 
 Review of the drawn core, the model and the logic
@@ -285,12 +285,13 @@ logic and the layout script) are taken up with the noise model and the logic and
        kept 2.5 to 3.7 mV at fast_hot. The halving row of dac_core drives ideal phases and
        saw far less, and the S4 reset dummy had been sized to that row.
      - high
-     - Each phase and its complement are driven from the same internal node by a buffer and an
-       inverter of the same output stage, with a cross-coupled pair across the two lines
-       (doc/notes/phase-order.rst). The reset dummies were sized again against the steps
-       testbench, which runs phase_gen.
+     - Not in the design yet. A phase_gen that drove each phase and its complement from the same
+       node, with a cross-coupled pair across the two lines, brought the complements within
+       50 ps at the devices' thresholds, but made the whole-circuit runs about twice as slow and
+       was taken back (doc/notes/phase-order.rst, doc/notes/reset-dummies-in-situ.rst).
      - steps at every corner prints the skew of each main switch and its dummy at the devices'
-       thresholds, and the levels S2 and S4 keep, selected and idle.
+       thresholds, and the levels S2 and S4 keep, selected and idle; pending row
+       halving_in_situ.
    * - K
      - The halving row held the worst single unsigned step, which is not what the 0.2 LSB budget
        line limits: signed errors of both pairs combine into a larger nine-level error.
@@ -298,7 +299,7 @@ logic and the layout script) are taken up with the noise model and the logic and
      - sar/linearity.py turns the signed share errors, the kept levels and the drifts of both
        pairs into the converter's transfer function, from which the nine-level error and the
        all-code INL and DNL follow.
-     - Row halving_in_situ on steps at every corner; tests/test_halving.py.
+     - Row halving_in_situ on steps at every corner (unmet, pending); tests/test_halving.py.
    * - N
      - Neither circuit fault moved a figure that the model reads.
      - medium
@@ -320,11 +321,12 @@ logic and the layout script) are taken up with the noise model and the logic and
        selected and idle units kept levels 0.4 to 1.3 mV apart. Aligned complements alone would
        also let T's PMOS open before the X switch at the end of auto-zero.
      - high
-     - RS is held closed until the selected unit's delayed UV is back, and SH follows the
-       delayed, opened RS. The T switches have a phase of their own, AZT, which opens after the
-       delayed AZ, and RF follows the delayed AZT.
-     - steps and summing at every corner; both at the crossings and at sf and fs at 105 C in
-       `make crossings` (doc/crossings.rst).
+     - Not in the design yet. The withdrawn phase_gen held RS closed until the selected unit's
+       delayed UV was back, derived SH from the delayed RS, and gave the T switches a phase of
+       their own (AZT) that opens after the delayed AZ, with RF after the delayed AZT. The
+       selected and idle levels then came within 0.5 to 0.8 mV of each other.
+     - steps and summing at every corner; `make crossings` runs both at the crossings and at sf
+       and fs at 105 C. Those crossing runs were not made.
    * - W
      - A level that both pairs keep after their resets is no offset. Each pair's charge tends
        towards it, so the thresholds move with bit position. 2 mV on all four levels gives an

@@ -572,9 +572,8 @@ def main(out):
         return bundles[side][net]
 
     # risers beyond the bundles: U plates and VSUM up to the switch row, and the phases and VSS
-    # that the switch row shares with the channel below. AZ serves the switch row alone, and the
-    # T switches below take AZT.
-    west_up = ["U4", "VSS", "VSUM", "VSS", "RF", "RF_B", "VSS"]
+    # that the switch row shares with the channel below
+    west_up = ["U4", "VSS", "VSUM", "VSS", "AZ", "AZ_B", "RF", "RF_B", "VSS"]
     east_up = ["U2", "VSS", "VSUM"]
     risers = {"w": [(net, array_west - 1.2 - len(west_nets) * TRACK_PITCH - i * SPARSE_PITCH)
                     for i, net in enumerate(west_up)],

@@ -50,7 +50,7 @@ SWITCHES = [
      (0.3, 0.5), [0.4], [VSUM]),
     ("B to X", "AZ", ["Xzerox"], "X", "B",
      (0.3, 0.5), [0.4], [0.4]),
-    ("T to OUT", "AZT", ["Xzeroton", "Xzerotop", "Xzerotdn", "Xzerotdp"], "T", "OUT",
+    ("T to OUT", "AZ", ["Xzeroton", "Xzerotop", "Xzerotdn", "Xzerotdp"], "T", "OUT",
      (0.8, 1.0), [0.9], [0.4, 0.9, 1.4]),
     ("T to VCM", "RF", ["Xrefreshtn", "Xrefreshtp", "Xrefreshtdn", "Xrefreshtdp"], "T", "VCM",
      (0.8, 1.0), [0.9], [VCM]),

@@ -1,6 +1,6 @@
 * dac_core: units, integrator capacitors and switches of the sar_adc DAC
 
-.subckt dac_core VIN OUT X A F S1 S2 S3 S4 U2 U4 T B VREFP VREFN VCM VSUM SMP SMP_B AZ AZ_B AZT AZT_B RF RF_B FLP FLP_B UA2 UA2_B UV2 UV2_B UA4 UA4_B UV4 UV4_B RS RS_B SH SH_B VDDA VSS
+.subckt dac_core VIN OUT X A F S1 S2 S3 S4 U2 U4 T B VREFP VREFN VCM VSUM SMP SMP_B AZ AZ_B RF RF_B FLP FLP_B UA2 UA2_B UV2 UV2_B UA4 UA4_B UV4 UV4_B RS RS_B SH SH_B VDDA VSS
 
 * units, 100 fF each, sharing plate on top
 Xunit1 S1 VSUM sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
@@ -80,12 +80,9 @@ Xshare4dp S4 VDDA S4 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0
 * steeply as the plate rises towards 1.4 V at 1.62 V, so the first share of the halving row
 * missed with W of 4 at ff, 1.62 V, 105 C (0.23 LSB), and with W of 2 the first reset from
 * 1.4 V did not finish at slow_cold (0.33 LSB).
-* The NMOS dummy is over half size, trimmed in situ (steps testbench, phases from phase_gen).
-* At 1.5 S2 kept about -3 mV at tt, and 1.7 brings it within -0.8 to +0.2 mV at tt and
-* fast_hot. At slow_cold, where the PMOS carries the reset, it keeps +0.9 to +1.4 mV.
 Xreset2n S2 RS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xreset2p S2 RS_B VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xreset2dn S2 RS_B S2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.5 ad=0.493 as=0.493 pd=3.98 ps=3.98
+Xreset2dn S2 RS_B S2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xreset2dp S2 RS S2 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * S1 copy of the S2 reset
@@ -93,24 +90,27 @@ Xreset2dp S2 RS S2 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122
 * same capacitance and leakage as S2 without injecting anything.
 Xmatch1n S1 VSS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xmatch1p S1 VDDA VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xmatch1dn S1 VDDA S1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.5 ad=0.493 as=0.493 pd=3.98 ps=3.98
+Xmatch1dn S1 VDDA S1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xmatch1dp S1 VSS S1 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * reset S4 to VCM
 * S4 is pulled up to VCM, so here the PMOS source sits at VCM.
-* With RS and RS_B switching together the dummies are trimmed in situ (steps testbench, phases
-* from phase_gen). A PMOS dummy of 1.05 left S4 at -2.2 mV at tt, and 0.75 brings it within
-* -0.6 to +0.3 mV at all three corners.
+* The PMOS dummy is a little over half size. RS falls before RS_B rises, so the NMOS opens
+* while the PMOS still holds S4 at VCM, and half-size dummies leave S4 2.0 to 3.7 mV above VCM
+* after each reset, against 0 to 1.7 mV on S2 (step runs of the model bench). The pairs' steps
+* then differ by a code-dependent amount, which took the model's SNDR at fast_hot to 42.7 dB.
+* Wider dummies bring S4 down in situ but away from VCM in the halving row, whose phases have
+* no skew: at 1.1 that row reached 0.24 LSB at fast_hot. 1.05 keeps it at 0.18 LSB.
 Xreset4n S4 RS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xreset4p S4 RS_B VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xreset4dn S4 RS_B S4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xreset4dp S4 RS S4 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+Xreset4dp S4 RS S4 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.05 l=0.35 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 
 * S3 copy of the S4 reset
 Xmatch3n S3 VSS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmatch3p S3 VDDA VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmatch3dn S3 VDDA S3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xmatch3dp S3 VSS S3 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+Xmatch3dp S3 VSS S3 VDDA sky130_fd_pr__pfet_01v8_lvt w=1.05 l=0.35 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 
 * U2 select
 * Both ends sit near VSUM, so a standard NMOS with 1.2 V of drive is enough.
@@ -160,11 +160,10 @@ Xzerox B AZ X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 
 * auto-zero of T
 * Cls closes the auto-zero loop through this gate, so it is wide for a pole far above crossover.
-* It has its own phase, which opens after AZ, so B is still held while the X switch opens.
-Xzeroton T AZT OUT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xzerotop T AZT_B OUT VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xzerotdn T AZT_B T VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xzerotdp T AZT T VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xzeroton T AZ OUT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xzerotop T AZ_B OUT VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xzerotdn T AZ_B T VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xzerotdp T AZ T VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * refresh of Cls
 Xrefreshtn T RF VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -20,12 +20,12 @@ xrst_buffer RST_N VSS VSS VDDD VDDD rst_core sky130_fd_sc_hd__buf_1
 xfast_buffer FAST VSS VSS VDDD VDDD fast_core sky130_fd_sc_hd__buf_1
 
 * switch phases
-xphases clk_core track integrate_en compare_en decision smp smp_b az az_b azt azt_b rf rf_b
-+ flp flp_b ua2 ua2_b uv2 uv2_b ua4 ua4_b uv4 uv4_b rs rs_b sh sh_b cmp VDDD VSS phase_gen
+xphases clk_core track integrate_en compare_en decision smp smp_b az az_b rf rf_b flp flp_b
++ ua2 ua2_b uv2 uv2_b ua4 ua4_b uv4 uv4_b rs rs_b sh sh_b cmp VDDD VSS phase_gen
 
 * DAC core
-xdac VIN out x a f s1 s2 s3 s4 u2 u4 t b VREFP VREFN VCM VSUM smp smp_b az az_b azt azt_b
-+ rf rf_b flp flp_b ua2 ua2_b uv2 uv2_b ua4 ua4_b uv4 uv4_b rs rs_b sh sh_b VDDA VSS dac_core
+xdac VIN out x a f s1 s2 s3 s4 u2 u4 t b VREFP VREFN VCM VSUM smp smp_b az az_b rf rf_b flp flp_b
++ ua2 ua2_b uv2 uv2_b ua4 ua4_b uv4 uv4_b rs rs_b sh sh_b VDDA VSS dac_core
 
 * OTA and comparator
 xinput_filter VSUM inp VSS ota_filter
@@ -45,8 +45,8 @@ xdecouple_vsum VSUM VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 * wire loads
 xloads out inp cmp comp VIN VSS core_loads
-xphase_loads clk_core track integrate_en compare_en decision smp smp_b az az_b azt azt_b rf rf_b
-+ flp flp_b ua2 ua2_b uv2 uv2_b ua4 ua4_b uv4 uv4_b rs rs_b sh sh_b VSS phase_loads
+xphase_loads clk_core track integrate_en compare_en decision smp smp_b az az_b rf rf_b flp flp_b
++ ua2 ua2_b uv2 uv2_b ua4 ua4_b uv4 uv4_b rs rs_b sh sh_b VSS phase_loads
 xlogic_loads rst_core fast_core fast_bias DATA7 DATA6 DATA5 DATA4 DATA3 DATA2 DATA1 DATA0 EOC VSS
 + logic_loads
 
@@ -77,8 +77,8 @@ cwire_vin VIN VSS 10f
 * of met2 from phase_gen to the core's edge, at about 0.2 fF/um with its neighbours in the bus
 * counted to ground. The requests and the clock stay beside sar_ctrl, but the clock also reaches
 * all 35 of its flip-flops. CMP is in core_loads.
-.subckt phase_loads CLK TRACK INTEGRATE_EN COMPARE_EN DECISION SMP SMP_B AZ AZ_B AZT AZT_B RF RF_B
-+ FLP FLP_B UA2 UA2_B UV2 UV2_B UA4 UA4_B UV4 UV4_B RS RS_B SH SH_B VSS
+.subckt phase_loads CLK TRACK INTEGRATE_EN COMPARE_EN DECISION SMP SMP_B AZ AZ_B RF RF_B FLP FLP_B
++ UA2 UA2_B UV2 UV2_B UA4 UA4_B UV4 UV4_B RS RS_B SH SH_B VSS
 cwire_clk CLK VSS 40f
 cwire_track TRACK VSS 10f
 cwire_integrate_en INTEGRATE_EN VSS 10f
@@ -88,8 +88,6 @@ cwire_smp SMP VSS 6f
 cwire_smp_b SMP_B VSS 6f
 cwire_az AZ VSS 6f
 cwire_az_b AZ_B VSS 6f
-cwire_azt AZT VSS 6f
-cwire_azt_b AZT_B VSS 6f
 cwire_rf RF VSS 6f
 cwire_rf_b RF_B VSS 6f
 cwire_flp FLP VSS 6f

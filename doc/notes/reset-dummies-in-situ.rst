@@ -1,6 +1,11 @@
 Reset dummies sized in situ
 ===========================
 
+These sizes were found on the phase_gen of commit f7bfb9c, which was taken back because it
+made the whole-circuit runs about twice as slow (see Complement lag and the reset race). The
+core keeps its earlier dummies (1.5 um on S2, 1.05 um on S4), and the sets below are the record
+of the attempts on the halving_in_situ row.
+
 With each complement beside its phase and the resets held until the U plate is back on VSUM
 (see Complement lag and the reset race), both pairs still kept a level after their resets, and
 the halving_in_situ row read 1.89 LSB at tt and 0.42 LSB at slow_cold. We sized the reset dummies

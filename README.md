@@ -66,6 +66,7 @@ them and the model after them, from the same decks.
 | summing_residue (own row) | 0.2 mV | -0.187 mV (slow_cold), -0.145 mV (tt), +0.155 mV (fast_hot) per integration | all three | extracted core | summing |
 | current_code_fast, current_code_slow (own rows, transistor logic) | 136 to 140 | 139, 139 | tt | extracted core, transistor logic | current |
 | overrange_high, overrange_low, overrange_recovery (own rows) | 255, 0, 1 code | 255, 0, 0 codes | fast_hot | extracted core | overrange |
+| halving_in_situ (own row, unmet) | 0.2 LSB | 2.11 LSB (tt), 2.03 LSB (slow_cold), 2.07 LSB (fast_hot), all-code DNL | all three | extracted core, `signoff sim` runs of the steps testbench, not the clean-clone run | steps |
 | halving (dac_core, own row) | 0.2 LSB | 0.178 LSB (worst, 0.124 to 0.178) | all three | extracted core alone | halving |
 | s_node_spread (dac_core, own row) | 1 % | 0.55 % | one extraction | extracted core | s_nodes |
 
@@ -230,8 +231,11 @@ from 188d6ef in documents and plots only, took 204 CPU-minutes and 35.9 minutes 
 figure the same (doc/notes/whole-circuit-run-time.rst).
 
 The nine levels now run once a corner, inside conversion_fast, and the model testbench is gone.
-No clean-clone run has been timed since. Run on its own with `signoff sim` at tt, beside other
-work on the machine, conversion_fast took 20.5 minutes of wall time and 30.3 CPU-minutes. Its
-nine-level run took 20 of those minutes, with the steps, comparator and OTA noise decks (7.6,
-2.2 and 0.02 minutes) one after another beside it. It gave the tt figures of the Results
-table: 0.73 LSB, 44.3 dB and 1 LSB of agreement.
+Run on its own with `signoff sim` at tt, beside other work on the machine, conversion_fast took
+20.5 minutes of wall time and 30.3 CPU-minutes, with the steps, comparator and OTA noise decks
+one after another beside its nine-level run, and gave the tt figures of the Results table. The
+steps testbench, new at every corner, took 7 to 9 minutes a run beside five to eight other runs.
+The clean-clone run of commit 6ea7b52, which carried a phase_gen that has since been taken back
+(doc/notes/phase-order.rst), ran past the time limits of conversion_fast, conversion_slow,
+offset, current and overrange. No clean-clone run of this commit has been timed, and its
+results above are those of 188d6ef apart from the rows of conversion_fast and steps.
