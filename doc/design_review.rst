@@ -287,8 +287,8 @@ logic and the layout script) are taken up with the noise model and the logic and
      - high
      - Not in the design yet. A phase_gen that drove each phase and its complement from the same
        node, with a cross-coupled pair across the two lines, brought the complements within
-       50 ps at the devices' thresholds, but made the whole-circuit runs about twice as slow and
-       was taken back (doc/notes/phase-order.rst, doc/notes/reset-dummies-in-situ.rst).
+       50 ps at the devices' thresholds, but the whole-circuit runs ran past their time limits with
+       it, and it was taken back (doc/notes/phase-order.rst, doc/notes/reset-dummies-in-situ.rst).
      - steps at every corner prints the skew of each main switch and its dummy at the devices'
        thresholds, and the levels S2 and S4 keep, selected and idle; pending row
        halving_in_situ.

@@ -1,14 +1,15 @@
 Complement lag and the reset race
 =================================
 
-This change was made in commit f7bfb9c and taken back before it landed. Its phase_gen, with a
-buffer, an inverter and a cross-coupled inv_1 pair on every phase line, made the whole-circuit
-testbenches about twice as slow: in the clean-clone run of 6ea7b52 the nine levels of
-conversion_fast reached 5.95 of 11.35 us in 21 minutes, and conversion_fast, conversion_slow,
-offset, current and overrange ran past their time limits. The block and step figures below are
-from that phase_gen. The next try should keep the orders (RS held until UV_D, SH from RS_D, AZT)
-and find a cheaper way to align the complements, then time one whole-circuit run before anything
-is sized to it.
+This change was made in commit f7bfb9c and taken back in the same landing. With it, the
+clean-clone run of 6ea7b52 ran past the time limits of conversion_fast, conversion_slow, offset,
+current and overrange: the nine levels of conversion_fast at tt reached 5.95 of 11.35 us in
+21 minutes, where a run with the earlier phase_gen had finished in 20.5 minutes beside fewer
+other runs. Each phase line now carried a buffer, an inverter and a cross-coupled inv_1 pair,
+and we take that as the likely cause, without a run that separates it from the load of the
+machine. The block and step figures below are from that phase_gen. The next try should keep
+the orders (RS held until UV_D, SH from RS_D, AZT), align the complements more cheaply, and
+time one whole-circuit run before anything is sized to it.
 
 Every phase of phase_gen drives one or more main switches and their half-size dummies, so a
 phase and its complement must change together, and some phases must change in a fixed order.

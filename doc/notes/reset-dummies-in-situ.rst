@@ -1,8 +1,8 @@
 Reset dummies sized in situ
 ===========================
 
-These sizes were found on the phase_gen of commit f7bfb9c, which was taken back because it
-made the whole-circuit runs about twice as slow (see Complement lag and the reset race). The
+These sizes were found on the phase_gen of commit f7bfb9c, which was taken back because the
+whole-circuit runs ran past their time limits with it (see Complement lag and the reset race). The
 core keeps its earlier dummies (1.5 um on S2, 1.05 um on S4), and the sets below are the record
 of the attempts on the halving_in_situ row.
 
