@@ -237,5 +237,6 @@ one after another beside its nine-level run, and gave the tt figures of the Resu
 steps testbench, new at every corner, took 7 to 9 minutes a run beside five to eight other runs.
 The clean-clone run of commit 6ea7b52, which carried a phase_gen that has since been taken back
 (doc/notes/phase-order.rst), ran past the time limits of conversion_fast, conversion_slow,
-offset, current and overrange. No clean-clone run of this commit has been timed, and its
+offset, current and overrange, and took 61 minutes of wall time and 320 CPU-minutes. No
+clean-clone run of this commit has been timed, and its
 results above are those of 188d6ef apart from the rows of conversion_fast and steps.
