@@ -230,15 +230,15 @@ limit, took 207 CPU-minutes and 32.3 minutes, and the run of commit 531a4b3, whi
 from 188d6ef in documents and plots only, took 204 CPU-minutes and 35.9 minutes with every
 figure the same (doc/notes/whole-circuit-run-time.rst).
 
-The nine levels now run once a corner, inside conversion_fast, and the model testbench is gone.
-Run on its own with `signoff sim` at tt, beside other work on the machine, conversion_fast took
-20.5 minutes of wall time and 30.3 CPU-minutes, with the steps, comparator and OTA noise decks
-one after another beside its nine-level run, and gave the tt figures of the Results table. The
-steps testbench, new at every corner, took 7 to 9 minutes a run beside five to eight other runs.
-The clean-clone run of commit 6ea7b52, which carried a phase_gen that has since been taken back
-(doc/notes/phase-order.rst), ran past the time limits of conversion_fast, conversion_slow,
-offset, current and overrange, and took 61 minutes of wall time and 320 CPU-minutes. On this
-commit `signoff sim` of conversion_fast at fast_hot took 15.7 minutes beside three steps runs
-and gave 1.13 LSB, 43.13 dB and 1 LSB of agreement, as in the run of 188d6ef. No
-clean-clone run of this commit has been timed, and its
-results above are those of 188d6ef apart from the rows of conversion_fast and steps.
+The nine levels now run once a corner, inside conversion_fast, and the model testbench is gone. Run
+on its own with `signoff sim` at tt, beside other work on the machine, conversion_fast took 20.5
+minutes of wall time and 30.3 CPU-minutes, with the steps, comparator and OTA noise decks one after
+another beside its nine-level run, and gave the tt figures of the Results table. The steps
+testbench, new at every corner, took 7 to 9 minutes a run beside five to eight other runs. The
+clean-clone run of commit 6ea7b52, which carried a phase_gen that has since been taken back
+(doc/notes/phase-order.rst), ran past the time limits of conversion_fast, conversion_slow, offset,
+current and overrange, and took 61 minutes of wall time and 320 CPU-minutes. On this commit `signoff
+sim` of conversion_fast at fast_hot took 15.7 minutes beside three steps runs and gave 1.13 LSB,
+43.13 dB and 1 LSB of agreement, as in the run of 188d6ef. No clean-clone run of this commit has
+been timed, and its results above are those of 188d6ef apart from the rows of conversion_fast and
+steps.
