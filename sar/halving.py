@@ -151,11 +151,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("log", nargs="?", help="run log, default $SIGNOFF_DIR/run.log")
     args = parser.parse_args(argv)
-    path = args.log
-    if path is None:
-        if "SIGNOFF_DIR" not in os.environ:
-            parser.error("no run log given and SIGNOFF_DIR is not set")
-        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    path = linearity.run_file(parser, args.log, "run.log", "run log")
     try:
         results = halving_figures(read_figures(path), reference_span())
     except (BenchLogError, linearity.ChainError) as error:

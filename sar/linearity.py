@@ -75,22 +75,22 @@ def _values(name, values, count):
     return values
 
 
+def _sequence(name, unit, values, count):
+    try:
+        values = tuple(values)
+    except TypeError:
+        raise ChainError(f"{name} must be a sequence, got {values!r}") from None
+    if len(values) != count:
+        raise ChainError(f"{name} needs {count} {unit}, got {len(values)}")
+    return values
+
+
 def check_chain(chain):
     precharge = _values("precharge", chain.precharge, 4)
     kept = _values("kept", chain.kept, 4)
-    try:
-        shares = tuple(chain.shares)
-    except TypeError:
-        raise ChainError(f"shares must be a sequence, got {chain.shares!r}") from None
-    if len(shares) != BITS - 1:
-        raise ChainError(f"shares needs {BITS - 1} shares, got {len(shares)}")
+    shares = _sequence("shares", "shares", chain.shares, BITS - 1)
     shares = tuple(_values(f"share {index}", share, 4) for index, share in enumerate(shares))
-    try:
-        drifts = tuple(chain.drifts)
-    except TypeError:
-        raise ChainError(f"drifts must be a sequence, got {chain.drifts!r}") from None
-    if len(drifts) != BITS - 2:
-        raise ChainError(f"drifts needs {BITS - 2} integrations, got {len(drifts)}")
+    drifts = _sequence("drifts", "integrations", chain.drifts, BITS - 2)
     drifts = tuple(_values(f"drift {index + 1}", drift, 2) for index, drift in enumerate(drifts))
     if not precharge[0] + precharge[1] > 0 > precharge[2] + precharge[3]:
         raise ChainError(f"pair P must start above VCM and pair N below it, got {precharge}")
@@ -251,15 +251,20 @@ def read_codes(path, expected=LEVELS):
     return levels, [found[level] for level in levels]
 
 
+def run_file(parser, given, name, what):
+    """The file given on the command line, or NAME in the signoff run folder."""
+    if given is not None:
+        return given
+    if "SIGNOFF_DIR" not in os.environ:
+        parser.error(f"no {what} given and SIGNOFF_DIR is not set")
+    return Path(os.environ["SIGNOFF_DIR"]) / name
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("codes", nargs="?", help="code file, default $SIGNOFF_DIR/codes.txt")
     args = parser.parse_args(argv)
-    path = args.codes
-    if path is None:
-        if "SIGNOFF_DIR" not in os.environ:
-            parser.error("no code file given and SIGNOFF_DIR is not set")
-        path = Path(os.environ["SIGNOFF_DIR"]) / "codes.txt"
+    path = run_file(parser, args.codes, "codes.txt", "code file")
     try:
         levels, codes = read_codes(path)
     except CodeFileError as error:
