@@ -239,6 +239,5 @@ clean-clone run of commit 6ea7b52, which carried a phase_gen that has since been
 (doc/notes/phase-order.rst), ran past the time limits of conversion_fast, conversion_slow, offset,
 current and overrange, and took 61 minutes of wall time and 320 CPU-minutes. On this commit `signoff
 sim` of conversion_fast at fast_hot took 15.7 minutes beside three steps runs and gave 1.13 LSB,
-43.13 dB and 1 LSB of agreement, as in the run of 188d6ef. No clean-clone run of this commit has
-been timed, and its results above are those of 188d6ef apart from the rows of conversion_fast and
+43.13 dB and 1 LSB of agreement, as in the run of 188d6ef. The clean-clone run of 4fdb5a4, with this commit's circuit and testbenches, stopped conversion_fast at its 25-minute limit at every corner, so no clean-clone run of this commit has passed or been timed, and its results above are those of 188d6ef apart from the rows of conversion_fast and
 steps.
