@@ -115,3 +115,14 @@ neither the wall time nor the CPU time of the plan is met by the number of runs 
 The model's nine codes at tt (12 42 71 101 128 159 188 217 247) match the transistor run of the
 same CI run except at level 128, where the transistors give 129. The tight reference run above,
 made on the core with the 1.0 um S4 dummy, also gave 129 there.
+The nine levels inside conversion_fast
+--------------------------------------
+
+When the model testbench was merged into conversion_fast, the nine levels moved from a plain
+deck that signoff assembles into a deck that benches/conversion_fast.py assembles itself. The
+circuit is the same as in the run of 188d6ef, where the plain deck took 13 to 14 minutes a corner.
+In the clean-clone run of 4fdb5a4, however, the nine levels in the command reached the
+25-minute limit at every corner. Alone at fast_hot, beside three steps runs, the same command
+took 15.7 minutes. Both decks set klu and trtol = 1. The cause has not been found. The next
+steps are to diff the two assembled decks, and if that shows nothing, to go back to the plain
+deck and have the model read its codes.
