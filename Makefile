@@ -84,8 +84,15 @@ test: setup
 
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# signoff runs three testbench runs at a time, fewer on a smaller machine. The whole-circuit
+# runs fill the machine for most of a check, and with eight at a time each ran 1.8 times slower
+# than alone, so conversion_fast, conversion_slow and the offset samples passed their time
+# limits; with three the check takes longer but each run stays inside its limit
+# (doc/notes/whole-circuit-run-time.rst).
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
+
 check: setup all test
-	set -e; for config in $(CONFIGURATIONS); do signoff run $$config; done
+	set -e; for config in $(CONFIGURATIONS); do signoff run -j $(SIGNOFF_JOBS) $$config; done
 
 clean:
 	rm -rf build

@@ -4,10 +4,8 @@ runs, then the real-number model on the same levels and on a coherent sine."""
 
 import math
 import os
-import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,25 +14,21 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from sar import noise, spectrum  # noqa: E402
-from sar.linearity import LEVELS, max_error_lsb, read_codes  # noqa: E402
+from sar.deck_runs import BenchError, nine_level_figures, read_figures, run_decks  # noqa: E402
+from sar.linearity import LEVELS  # noqa: E402
 
 BENCHES = ROOT / "benches"
-# the nine levels go first, as the longest run
+# The nine levels go first, as the longest run, and the block decks run one after another beside
+# them, two ngspice runs at a time.
 DECKS = {
     "nine_levels": BENCHES / "conversion_fast.sp",
     "steps": BENCHES / "steps.sp",
     "comparator": BENCHES / "model/comparator.sp",
     "ota_noise": BENCHES / "model/ota_noise.sp",
 }
-NINE_LEVEL_FIGURES = ["trtol", "eoc_warmup_1", "eoc_warmup_2", "min_a_v", "min_x_v"]
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+LEVEL_RUNS = ("nine_levels",)
+PARALLEL = 2
 MODEL = ROOT / "model"
-SPICE_INIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 UNIT_F = 100e-15
 # Cint is two units
@@ -55,124 +49,6 @@ SINE_CYCLES = 83
 # leaves (an ideal 8-bit quantiser gives 49.4 dB there)
 SINE_AMPLITUDE = 0.472
 SEED = 1
-
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def inline(path, seen=()):
-    """Deck text with its .include lines replaced by the files, paths taken from each file."""
-    path = Path(path).resolve()
-    if path in seen:
-        raise BenchError(f"{path}: included twice")
-    lines = []
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0].lower() == ".include":
-            lines.append(inline(path.parent / fields[1].strip("\"'"), seen + (path,)))
-        else:
-            lines.append(line.replace("$ROOT", str(ROOT)))
-    return "\n".join(lines)
-
-
-def kit_cells(text, defined):
-    """The kit's standard cells that the deck places and no included netlist defines."""
-    wanted = sorted(set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", text)) - defined)
-    if not wanted:
-        return ""
-    blocks = {}
-    name = None
-    for line in KIT_CELLS.read_text().splitlines():
-        fields = line.split()
-        if fields[:1] == [".subckt"] or fields[:1] == [".SUBCKT"]:
-            name = fields[1]
-            blocks[name] = []
-        if name is not None:
-            blocks[name].append(line)
-        if fields[:1] in ([".ends"], [".ENDS"]):
-            name = None
-    missing = [cell for cell in wanted if cell not in blocks]
-    if missing:
-        raise BenchError(f"{KIT_CELLS} has no {', '.join(missing)}")
-    return "\n".join("\n".join(blocks[cell]) for cell in wanted)
-
-
-def subcircuits(text):
-    return set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE))
-
-
-def write_deck(source, folder):
-    """A run folder of its own with the corner's header, the cells and the deck's body."""
-    folder.mkdir(parents=True, exist_ok=True)
-    text = inline(source)
-    body = text.splitlines()
-    title, rest = body[0], body[1:]
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    defined = subcircuits(text) | subcircuits(inline(netlist))
-    header = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}",
-              kit_cells(text, defined)]
-    (folder / "run.sp").write_text("\n".join(header + rest) + "\n")
-    (folder / ".spiceinit").write_text(SPICE_INIT)
-    return folder / "run.sp"
-
-
-def run_spice(source, folder):
-    deck = write_deck(source, folder)
-    log = folder / "run.log"
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT, env=environment)
-    text = log.read_text()
-    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR)\b", line)]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"{deck}: ngspice failed ({result.returncode}): {' | '.join(errors[:3])}")
-    return folder
-
-
-def run_decks(decks, out, parallel=2):
-    """Every deck in a folder of its own, at most `parallel` at once; fails if any run failed."""
-    with ThreadPoolExecutor(max_workers=parallel) as pool:
-        runs = {name: pool.submit(run_spice, deck, out / name) for name, deck in decks.items()}
-    failures = [f"{name}: {run.exception()}" for name, run in runs.items() if run.exception()]
-    if failures:
-        raise BenchError("; ".join(failures))
-    return {name: run.result() for name, run in runs.items()}
-
-
-def read_figures(folder, names):
-    """The named figures of a run's log, other figures passed over. A named figure that is not a
-    number, or that appears twice with two values, fails."""
-    log = folder / "run.log"
-    values = {}
-    for number, line in enumerate(log.read_text().splitlines(), start=1):
-        match = FIGURE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, text = match.groups()
-        if not NUMBER.fullmatch(text):
-            raise BenchError(f"{log}:{number}: {name} is not a number: {line.strip()!r}")
-        value = float(text)
-        if values.get(name, value) != value:
-            raise BenchError(f"{log}:{number}: {name} given twice, {values[name]} and {value}")
-        values[name] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"{log}: no value for {', '.join(missing)}")
-    return {name: values[name] for name in names}
-
-
-def nine_level_figures(folder):
-    """The nine-level deck's measures, its codes by level and the largest code error."""
-    figures = read_figures(folder, NINE_LEVEL_FIGURES)
-    levels, codes = read_codes(folder / "codes.txt")
-    figures["max_error_lsb"] = max_error_lsb(levels, codes)
-    return figures, dict(zip(levels, codes))
-
 
 def agreement_lsb(transistor, model):
     """Largest code difference between two runs of the same levels, codes given by level."""
@@ -283,10 +159,10 @@ def main():
     if compiled.returncode != 0:
         raise BenchError(f"iverilog: {compiled.stderr.strip()}")
 
-    folders = run_decks(DECKS, out)
+    folders = run_decks(DECKS, out, PARALLEL)
 
     # transistor nine levels
-    nine_levels, transistor_codes = nine_level_figures(folders["nine_levels"])
+    nine_levels, transistor_codes = nine_level_figures([folders[name] for name in LEVEL_RUNS])
     for level, code in transistor_codes.items():
         print(f"code_{level} = {code}")
     for name, value in nine_levels.items():

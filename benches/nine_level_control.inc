@@ -1,8 +1,18 @@
 * nine-level run and readout, after nine_levels.inc
-* The deck sets time_step.
+* The deck sets time_step. The run ends a conversion and a half after its last level.
 
 .csparam period = {period}
-.tran {time_step} {113.5 * period}
+.csparam levels_run = {levels_run}
+.csparam level_1 = {level_1}
+.csparam level_2 = {level_2}
+.csparam level_3 = {level_3}
+.csparam level_4 = {level_4}
+.csparam level_5 = {level_5}
+.csparam level_6 = {level_6}
+.csparam level_7 = {level_7}
+.csparam level_8 = {level_8}
+.csparam level_9 = {level_9}
+.tran {time_step} {(10 * levels_run + 23.5) * period}
 
 .control
 run
@@ -10,10 +20,10 @@ echo "trtol = $trtol"
 echo "# level code" > codes.txt
 
 * Conversion n ends at the clock edge of (10n + 2.5) periods. The code is read half a period later.
-compose levels values 128 12 244 41 215 70 186 99 157
+compose levels values $&level_1 $&level_2 $&level_3 $&level_4 $&level_5 $&level_6 $&level_7 $&level_8 $&level_9
 let threshold = v(vddd_source)[0] / 2
 let n = 1
-while n le 11
+while n le levels_run + 2
   let t = (10 * n + 3) * period
   meas tran eoc_level find v(eoc) at=$&t
   if n le 2

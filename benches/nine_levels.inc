@@ -1,17 +1,18 @@
-* nine test levels, one a conversion after two dropped ones
+* test levels, one a conversion after two dropped ones
+* The deck sets level_1 to level_9, the codes whose centres it converts in that order, and
+* levels_run, how many of them it converts. A level past levels_run lies beyond the run's end.
 
-* test levels, at code centres
 .param lsb = {(vrefp - vrefn) / 256}
 .param warm = {vcm}
-.param lev128 = {vcm + (128 - 127.5) * lsb}
-.param lev12 = {vcm + (12 - 127.5) * lsb}
-.param lev244 = {vcm + (244 - 127.5) * lsb}
-.param lev41 = {vcm + (41 - 127.5) * lsb}
-.param lev215 = {vcm + (215 - 127.5) * lsb}
-.param lev70 = {vcm + (70 - 127.5) * lsb}
-.param lev186 = {vcm + (186 - 127.5) * lsb}
-.param lev99 = {vcm + (99 - 127.5) * lsb}
-.param lev157 = {vcm + (157 - 127.5) * lsb}
+.param input_1 = {vcm + (level_1 - 127.5) * lsb}
+.param input_2 = {vcm + (level_2 - 127.5) * lsb}
+.param input_3 = {vcm + (level_3 - 127.5) * lsb}
+.param input_4 = {vcm + (level_4 - 127.5) * lsb}
+.param input_5 = {vcm + (level_5 - 127.5) * lsb}
+.param input_6 = {vcm + (level_6 - 127.5) * lsb}
+.param input_7 = {vcm + (level_7 - 127.5) * lsb}
+.param input_8 = {vcm + (level_8 - 127.5) * lsb}
+.param input_9 = {vcm + (level_9 - 127.5) * lsb}
 
 * reset, released between two clock edges
 * RST_N starts high for a nanosecond, because the RTL's asynchronous reset acts on its falling edge.
@@ -22,14 +23,14 @@ Rrst rst_source rst_n 100
 * Conversion n samples from (10n - 7.5) to (10n - 6) periods, so each level is set half a
 * conversion earlier. Conversions 1 and 2 are dropped by the logic and run at VCM.
 Vin vin_source 0 PWL(0 {warm}
-+ {15 * period} {warm} {15 * period + edge} {lev128}
-+ {25 * period} {lev128} {25 * period + edge} {lev12}
-+ {35 * period} {lev12} {35 * period + edge} {lev244}
-+ {45 * period} {lev244} {45 * period + edge} {lev41}
-+ {55 * period} {lev41} {55 * period + edge} {lev215}
-+ {65 * period} {lev215} {65 * period + edge} {lev70}
-+ {75 * period} {lev70} {75 * period + edge} {lev186}
-+ {85 * period} {lev186} {85 * period + edge} {lev99}
-+ {95 * period} {lev99} {95 * period + edge} {lev157})
++ {15 * period} {warm} {15 * period + edge} {input_1}
++ {25 * period} {input_1} {25 * period + edge} {input_2}
++ {35 * period} {input_2} {35 * period + edge} {input_3}
++ {45 * period} {input_3} {45 * period + edge} {input_4}
++ {55 * period} {input_4} {55 * period + edge} {input_5}
++ {65 * period} {input_5} {65 * period + edge} {input_6}
++ {75 * period} {input_6} {75 * period + edge} {input_7}
++ {85 * period} {input_7} {85 * period + edge} {input_8}
++ {95 * period} {input_8} {95 * period + edge} {input_9})
 Rin vin_source vin 1k
 

@@ -61,7 +61,9 @@ mismatch samples are from the core with the 1.0 um dummy and were not repeated.
 
 Summary: every block figure holds at every crossing. The fast-mode nine levels hold at every
 crossing. The slow-mode nine levels miss at ff, 1.62 V and 105 C (1.71 LSB against 1.5 LSB);
-that case is listed in signoff/pending and explained in the last section.
+that case is listed in signoff/pending and explained in the last section. At the skewed corner
+fast_nmos_slow_pmos_hot the summing residue misses (+0.36 mV against 0.2 mV), and the halving in
+situ misses at every corner, as at the sign-off corners; both are listed in signoff/pending.
 
 Stability
 ---------
@@ -202,6 +204,66 @@ Summing testbench (own row summing_residue, 0.2 mV per integration) and halving 
 Both hold everywhere. The residue at slow_cold and slow_devices_fast_passives uses 90 % or more
 of its limit, and the S3-S4 halving at fast_hot_low_supply 84 % (0.100 LSB with the 1.0 um
 dummy).
+
+Summing node and halving in situ, with the skewed corners
+---------------------------------------------------------
+
+The summing testbench and the steps testbench (own rows summing_residue, 0.2 mV, and
+halving_in_situ, 0.2 LSB) were run again on the present core at the crossings and at the skewed
+corners slow_nmos_fast_pmos_hot (sf) and fast_nmos_slow_pmos_hot (fs), both at 1.62 V and 105 C
+(`signoff sim signoff/oneoff/sar_adc_oneoff.toml summing` and `steps`, with the corners of `make
+crossings`). The halving in situ is the larger of the nine-level error, the all-code INL and the
+all-code DNL that sar/halving.py finds for the measured shares and reset levels; the effective
+levels are the levels that S2 and S4 act as if they kept after each reset; the skews are the
+dummy's turn-on less the main device's turn-off, at the devices' own thresholds, of the S2 and S4
+resets (none where the NMOS main device starts the search already off, at slow_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Summing residue
+     - Halving in situ (nine-level / INL / DNL)
+     - Effective levels S2 sel / idle, S4 sel / idle
+     - Reset skews S2 n / p, S4 n / p
+   * - slow_cold
+     - -0.187 mV
+     - 2.03 LSB (1.00 / 1.12 / 2.03)
+     - 0.90 / 1.99, 2.75 / 3.16 mV
+     - none / -109 / none / -261 ps
+   * - fast_hot_low_supply
+     - +0.138 mV
+     - 2.97 LSB (1.67 / 1.66 / 2.97)
+     - 0.78 / 1.29, 4.35 / 4.69 mV
+     - 783 / -286 / 796 / -362 ps
+   * - fast_devices_slow_passives
+     - -0.018 mV
+     - 1.50 LSB (0.78 / 0.84 / 1.50)
+     - -0.02 / 1.45, 2.58 / 3.01 mV
+     - 481 / -78 / 488 / -131 ps
+   * - slow_devices_fast_passives
+     - -0.181 mV
+     - 2.92 LSB (1.67 / 1.48 / 2.92)
+     - 1.37 / 1.89, 4.28 / 4.28 mV
+     - 1149 / -256 / 1180 / -355 ps
+   * - slow_nmos_fast_pmos_hot
+     - -0.020 mV
+     - 2.32 LSB (0.69 / 1.30 / 2.32)
+     - 0.79 / 1.90, 3.54 / 3.67 mV
+     - 924 / -188 / 925 / -280 ps
+   * - fast_nmos_slow_pmos_hot
+     - +0.360 mV
+     - 2.33 LSB (1.00 / 1.36 / 2.33)
+     - 0.72 / 1.46, 3.17 / 4.01 mV
+     - 911 / -315 / 1006 / -394 ps
+
+The residue holds at every crossing and at sf, but at fs it is +0.36 mV for U4 and +0.31 mV for
+U2, nearly the same at every integration, against 0.2 mV: the corner with fast NMOS and slow PMOS
+puts a constant charge into Cint at each integration. It is listed in signoff/pending
+(summing_residue_skewed); its cause has not been looked for yet. The halving in situ misses
+everywhere, as at the sign-off corners (signoff/pending, halving_in_situ): the all-code DNL
+that the reset levels of the two pairs give sets it at every corner, and it is worst where S4
+keeps most (4.3 to 4.7 mV at fast_hot_low_supply and slow_devices_fast_passives).
 
 Whole circuit, fast mode
 ------------------------

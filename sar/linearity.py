@@ -220,8 +220,9 @@ def halving_linearity(chain, vref=1.0):
             "in_situ_lsb": max(nine_level, inl, dnl)}
 
 
-def read_codes(path, expected=LEVELS):
-    """Read 'level code' lines, one per level, and return them in level order."""
+def read_codes(path, expected=LEVELS, complete=True):
+    """Read 'level code' lines, one per level, and return them in level order. Every expected
+    level must be there, or with complete=False at least one of them."""
     path = Path(path)
     if not path.is_file():
         raise CodeFileError(f"{path}: no code file")
@@ -245,7 +246,7 @@ def read_codes(path, expected=LEVELS):
             raise CodeFileError(f"{path}:{number}: level {level} given twice")
         found[level] = code
     missing = [level for level in expected if level not in found]
-    if missing:
+    if missing and (complete or not found):
         raise CodeFileError(f"{path}: no code for level {', '.join(map(str, missing))}")
     levels = sorted(found)
     return levels, [found[level] for level in levels]

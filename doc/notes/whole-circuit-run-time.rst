@@ -119,10 +119,55 @@ The nine levels inside conversion_fast
 --------------------------------------
 
 When the model testbench was merged into conversion_fast, the nine levels moved from a plain
-deck that signoff assembles into a deck that benches/conversion_fast.py assembles itself. The
-circuit is the same as in the run of 188d6ef, where the plain deck took 13 to 14 minutes a corner.
-In the clean-clone run of 4fdb5a4, however, the nine levels in the command reached the
-25-minute limit at every corner. Alone at fast_hot, beside three steps runs, the same command
-took 15.7 minutes. Both decks set klu and trtol = 1. The cause has not been found. The next
-steps are to diff the two assembled decks, and if that shows nothing, to go back to the plain
-deck and have the model read its codes.
+deck that signoff assembles into a deck that benches/conversion_fast.py assembles itself. In the
+clean-clone run of 4fdb5a4 the nine levels in the command reached the 25-minute limit at every
+corner, where the plain deck had taken 13 to 14 minutes a corner in the run of 188d6ef.
+
+The command is not the cause. A copy of the command's assembled tt deck from that run and the
+plain deck (nine_levels_fast of the one-off configuration, through signoff sim) were run side by
+side with one other run on the machine: 13.6 and 13.3 minutes. The machine itself had become
+slower: the offset deck, unchanged since 188d6ef, took 1.8 to 3.3 minutes a sample in the run of
+188d6ef and 3.3 to 5.0 in the run of 4fdb5a4. In that run, too, the three commands each ran two
+ngspice at once, so eleven runs shared eight cores for the first quarter of an hour.
+
+A full machine
+--------------
+
+One deck of 33.5 clock periods (two dropped conversions and one conversion at tt) was run as one,
+four and eight copies at once on the idle machine: 173 s alone, 242 to 247 s each with four, and
+306 to 309 s each with eight. Eight runs at once thus do the work of 4.5 runs alone, and four
+runs that of 2.8. A check runs about 190 minutes of such work (each run's time alone, from runs
+on this machine on this day), so the machine is full for most of it whatever the number of runs
+at a time, and each run takes 1.4 to 1.8 times its time alone, more once commands add runs of
+their own.
+
+A count of the check's runs with those times and that slowing (each run's time alone, signoff
+starting the runs in the order of the locked rows, each command run taking a share of the
+machine) gave, with eight runs at a time, conversion_fast 27 to 30 minutes against 25, and the
+slow-mode nine levels 17 against 15, close to what the clean-clone run of 4fdb5a4 showed. With
+three runs at a time, the slow-mode nine levels as two decks beside each other and
+conversion_fast as before, it gave conversion_fast 16 minutes, the slow-mode nine levels 10,
+current 12 and an offset sample 2, with about 60 minutes of wall time for the sign-off of
+sar_adc. `make check` therefore runs signoff with three runs at a time (fewer on a machine with
+fewer cores), and conversion_slow is a command that runs the first five levels and the last four
+as two decks beside each other, each after two dropped conversions of its own. One `signoff sim`
+of it at tt took 9.4 minutes with five runs on the machine and gave the same nine codes as the
+one-deck run at tt of the same day (0.81 LSB).
+
+What else was tried on the same 33.5-period deck or on the steps deck, and not kept:
+
+- The run makes 11711 accepted and 4667 rejected time points and 69341 Newton iterations;
+  device evaluation takes 76 % of its time. About 200 time points fall in the 5 to 10 ns after
+  each clock edge, as the kit cells of phase_gen switch one after another, against about 100
+  in the rest of the period.
+- method=gear took 28 % longer; itl4=40 changed nothing.
+- KLU on the steps deck gave the same figures within 0.013 mV and took 4 to 8 % less time.
+- Without its threshold probes the steps deck took 8 % less time.
+- reltol 1e-3 on the steps deck took half the time, but moved the kept reset levels by up to
+  0.29 mV and the chain fit's residual from 0.02 to 0.14 mV; 3e-4 took 30 % less and moved them
+  by up to 0.39 mV.
+
+The nine levels at tt with the withdrawn phase_gen (doc/notes/phase-order.rst), run through signoff
+sim while up to nine other runs shared the machine, took 20.0 minutes, against 13.3 minutes for the
+present phase_gen with two other runs. The two were not run under the same load, so the share of
+the extra cells in that difference is not known.

@@ -107,7 +107,7 @@ Both first run `make setup`, which installs the pinned Python packages of requir
 its RTL for Icarus and draws dac_core. signoff extracts the core and runs the nine levels at tt
 as a plain deck (nine_levels_fast in signoff/oneoff/sar_adc_oneoff.toml), without the block runs
 and the model of conversion_fast. In a fresh clone with an empty HOME that took 18 minutes, all
-of it on one core, and left its run folder in build/demo. `make check` is what CI runs, and
+of it on one core, and left its run folder in build/demo. `make check` is what CI runs, with signoff running three testbench runs at a time (section Run time), and
 .ci/run prints signoff/pending after it, whatever the verdict. `make layout` writes
 build/gds/dac_core.gds, and `make crossings`, `make mismatch` and `make long_reset` repeat the
 one-off runs recorded in doc/crossings.rst. The logic's own checks also run alone: `python3 benches/logic/run.py bench`
@@ -180,8 +180,8 @@ still ran on the old bias.
 | model/ | the real-number model of the analog core and its testbench around sar_ctrl |
 | flow/ | the OpenROAD flow's configuration and constraints for sar_ctrl, and the script that runs it |
 | layout/ | the gdstk script that draws dac_core, and the script of its picture |
-| benches/ | ngspice testbenches and fixtures run by signoff; benches/conversion_fast.py the command that runs the transistor nine levels, the block decks (steps.sp and those in benches/model/) and the model; benches/logic/ the logic testbench and reset test |
-| sar/ | Python product code: linearity figure, sharing noise, mismatch bound, spectrum, area estimate, extracted S-node capacitances, gm/ID tables, switch table, netlist writer |
+| benches/ | ngspice testbenches and fixtures run by signoff; benches/conversion_fast.py the command that runs the transistor nine levels, the block decks (steps.sp and those in benches/model/) and the model; benches/conversion_slow.py the command that runs the slow-mode nine levels as two decks beside each other; benches/logic/ the logic testbench and reset test |
+| sar/ | Python product code: linearity figure, sharing noise, mismatch bound, spectrum, area estimate, extracted S-node capacitances, gm/ID tables, switch table, netlist writer, and the deck runs of the command testbenches |
 | signoff/ | sign-off configurations, the copy of the locked limits, the pending list, and the one-off corners in signoff/oneoff/ |
 | tests/ | pytest, with test inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | datasheet and its plots (doc/plots.py), review table, switch table, crossings, layout picture, design notes |
