@@ -37,14 +37,23 @@ Rsmp smp_source smp 100
 Vsmp_b smp_b_source 0 PWL(0 0 {period - edge} 0 {period} {vdd})
 Rsmp_b smp_b_source smp_b 100
 
-* reset in the first half of every later period, share in the second
-Vrs rs_source 0 PULSE(0 {vdd} {1.05 * period} {edge} {edge} {0.4 * period} {period})
+* reset in the first half of every later period, share after it
+* The edges and the delays between the phases are those that phase_gen gives in situ at tt, read
+* from the steps testbench (second conversion, 10 to 90 % over 0.8 for a whole ramp, delays
+* between 50 % points): RS closes in 0.86 ns and opens in 0.24 ns, each RS_B edge 0.28 and
+* 0.37 ns after it in 0.36 and 0.56 ns; SH closes 0.94 ns after RS opens, in 0.53 ns, and opens
+* 3.67 ns before RS closes again, in 0.19 ns, each SH_B edge 0.18 and 0.27 ns after it in 0.24
+* and 0.38 ns. So RS opens with the U plates already on VSUM, SH closes only after RS has opened,
+* and each complement lags its phase by an inverter, as in phase_gen. Every phase starts from
+* reset_start.
+.param reset_start = {1.05 * period}
+Vrs rs_source 0 PULSE(0 {vdd} {reset_start} 0.86n 0.24n 48.68n {period})
 Rrs rs_source rs 100
-Vrs_b rs_b_source 0 PULSE({vdd} 0 {1.05 * period} {edge} {edge} {0.4 * period} {period})
+Vrs_b rs_b_source 0 PULSE({vdd} 0 {reset_start + 0.534n} 0.36n 0.56n 48.856n {period})
 Rrs_b rs_b_source rs_b 100
-Vsh sh_source 0 PULSE(0 {vdd} {1.55 * period} {edge} {edge} {0.4 * period} {period})
+Vsh sh_source 0 PULSE(0 {vdd} {reset_start + 50.335n} 0.53n 0.185n 45.795n {period})
 Rsh sh_source sh 100
-Vsh_b sh_b_source 0 PULSE({vdd} 0 {1.55 * period} {edge} {edge} {0.4 * period} {period})
+Vsh_b sh_b_source 0 PULSE({vdd} 0 {reset_start + 50.66n} 0.235n 0.38n 45.938n {period})
 Rsh_b sh_b_source sh_b 100
 
 * U plates on VSUM, every other switch open
@@ -89,7 +98,8 @@ let scale = 1
 let k = 1
 while k le 7
   let scale = scale / 2
-  let t_k = (k + 1.02) * period
+  * after SH and SH_B have opened and before RS closes again
+  let t_k = (k + 1.04) * period
   meas tran vcm_k find v(vcm) at=$&t_k
   meas tran s2_k find v(s2) at=$&t_k
   meas tran s4_k find v(s4) at=$&t_k

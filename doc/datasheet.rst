@@ -139,7 +139,7 @@ of FAST gives no EOC, because it still ran on the old bias.
 Results
 -------
 
-Every figure comes from the clean-clone run of `.ci/run` recorded in the README (commit 188d6ef),
+Every figure comes from the clean-clone run of `.ci/run` recorded in the README (commit 7dca462),
 that is `signoff run` on signoff/sar_adc.toml and signoff/dac_core.toml. Source says which view of
 the circuit made it. In every testbench that holds dac_core the drawn layout is simulated,
 extracted with its wiring capacitance, and the OTA, the comparator, phase_gen and the kit cells are
@@ -150,8 +150,7 @@ whole-circuit testbench except current, which runs the synthesised gates as tran
 conversion_fast testbench runs the transistor nine levels and the block runs of the extracted
 core at one corner, then takes the model's parameters from those block runs and compares the
 model's codes with the transistors'. The logic rows come from RTL simulation in Icarus and the
-OpenROAD flow. In the run of 188d6ef the model still had a testbench of its own, which ran the
-same decks.
+OpenROAD flow.
 
 .. list-table::
    :header-rows: 1
@@ -219,7 +218,7 @@ same decks.
      - stability
    * - sndr_model at -0.5 dBFS (stretch 46 dB)
      - 43 dB
-     - 44.3 (tt), 45.3 (slow_cold), 43.1 dB (fast_hot)
+     - 44.4 (tt), 45.3 (slow_cold), 43.1 dB (fast_hot)
      - all three
      - model, parameters from the extracted core
      - conversion_fast
@@ -283,9 +282,9 @@ same decks.
      - fast_hot
      - extracted core
      - overrange
-   * - halving (drawn core's own row)
+   * - halving (drawn core's own row, unmet)
      - 0.2 LSB
-     - 0.178 LSB (worst, fast_hot)
+     - 0.26 (tt), 0.14 (slow_cold), 0.42 LSB (fast_hot), with phase_gen's edges from tt
      - all three
      - extracted core alone
      - halving
@@ -298,9 +297,11 @@ same decks.
 
 The stretch rows: sndr_model_stretch (46 dB) is missed at every corner, by 0.7 dB at
 slow_cold and 2.9 dB at fast_hot, and current_slow_stretch (25 uA) is met. dac_core is DRC- and
-LVS-clean in the same run. The four planted faults are each caught: the S1 and S2 lanes swapped in
-the layout (LVS), the S2 share dummy at full size (halving row), the S2 and S4 resets closing
-before the U select (summing row), and a warm-up count one short in sar_ctrl (logic_bench).
+LVS-clean in the same run. Three planted faults are caught: the S1 and S2 lanes swapped in the
+layout (LVS), the S2 and S4 resets closing before the U select (summing row), and a warm-up count
+one short in sar_ctrl (logic_bench). The fourth, the S2 share dummy at full size, is aimed at the
+halving row of the drawn core, which fails without it since its testbench takes phase_gen's
+edges, so it is listed in signoff/pending.
 
 For a full-scale sine (0.499 V amplitude) the model gives 42.0 (tt), 43.5 (slow_cold) and
 39.2 dB (fast_hot), because the steps' gain error of 0.6 to 0.7 % shortens the span and the peaks

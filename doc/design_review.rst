@@ -282,8 +282,10 @@ logic and the layout script) are taken up with the noise model and the logic and
    * - J
      - Every complement in phase_gen was an inverter after its phase's buffer, so it lagged by
        0.1 to 0.5 ns. At the S4 reset the NMOS opened while the PMOS still conducted, and S4
-       kept 2.5 to 3.7 mV at fast_hot. The halving row of dac_core drives ideal phases and
-       saw far less, and the S4 reset dummy had been sized to that row.
+       kept 2.5 to 3.7 mV at fast_hot. The halving row of dac_core drove ideal phases and
+       saw far less, and the S4 reset dummy had been sized to that row. The halving testbench
+       now takes phase_gen's edges and delays from the steps testbench at tt, and the row
+       reads 0.26, 0.14 and 0.42 LSB at tt, slow_cold and fast_hot (unmet, pending).
      - high
      - Not in the design yet. A phase_gen that drove each phase and its complement from the same
        node, with a cross-coupled pair across the two lines, brought the complements within

@@ -144,7 +144,8 @@ their own.
 A count of the check's runs with those times and that slowing (each run's time alone, signoff
 starting the runs in the order of the locked rows, each command run taking a share of the
 machine) gave, with eight runs at a time, conversion_fast 27 to 30 minutes against 25, and the
-slow-mode nine levels 17 against 15, close to what the clean-clone run of 4fdb5a4 showed. With
+slow-mode nine levels 17 against 15; the clean-clone run of 4fdb5a4 stopped conversion_fast
+at its limit and took 14.8 minutes for two of the slow-mode runs. With
 three runs at a time, the slow-mode nine levels as two decks beside each other and
 conversion_fast as before, it gave conversion_fast 16 minutes, the slow-mode nine levels 10,
 current 12 and an offset sample 2, with about 60 minutes of wall time for the sign-off of
@@ -171,3 +172,7 @@ The nine levels at tt with the withdrawn phase_gen (doc/notes/phase-order.rst), 
 sim while up to nine other runs shared the machine, took 20.0 minutes, against 13.3 minutes for the
 present phase_gen with two other runs. The two were not run under the same load, so the share of
 the extra cells in that difference is not known.
+
+The clean-clone run of 7dca462 with three runs at a time took 73.7 minutes of wall time and 241
+CPU-minutes, every run inside its limit: conversion_fast 13.8 to 15.0 minutes, the slow-mode
+nine levels 10.2 to 10.7, current 14.7, an offset sample 2.1 to 2.4 (README, run time).

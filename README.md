@@ -41,9 +41,8 @@ rows come from the real-number model, whose parameters conversion_fast takes fro
 runs of the extracted core at the same corner. Rows not met yet, and parts not built yet, are
 listed in signoff/pending.
 
-In that run the model still had a testbench of its own, which simulated the transistor nine
-levels a second time. conversion_fast now runs them once a corner, with the block runs beside
-them and the model after them, from the same decks.
+conversion_fast runs the transistor nine levels once a corner, with the block runs beside them
+and the model after them, so the model's codes and the transistors' come from the same command.
 
 | Row | Limit | Result | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -56,7 +55,7 @@ them and the model after them, from the same decks.
 | settling: 40 ns after a Vref/4 step | 1 mV | 0.42 mV | slow_cold | extracted core | settling |
 | phase_margin_fast, integrate | 55 deg | 75.1 deg (worst) | all three | OTA schematic | stability |
 | phase_margin_slow, integrate | 55 deg | 73.7 deg (worst) | all three | OTA schematic | stability |
-| sndr_model, -0.5 dBFS (stretch 46 dB) | 43 dB | 44.3 dB (tt), 45.3 dB (slow_cold), 43.1 dB (fast_hot) | all three | model, parameters from the extracted core | conversion_fast |
+| sndr_model, -0.5 dBFS (stretch 46 dB) | 43 dB | 44.4 dB (tt), 45.3 dB (slow_cold), 43.1 dB (fast_hot) | all three | model, parameters from the extracted core | conversion_fast |
 | model_agreement | 1 LSB | 1 LSB at every corner | all three | model against extracted core | conversion_fast |
 | logic_bench | 0 failures | 0 | none | RTL in Icarus | logic_bench |
 | logic_reset | 0 unknown outputs | 0 | none | RTL and synthesised gates in Icarus | logic_reset |
@@ -66,13 +65,15 @@ them and the model after them, from the same decks.
 | summing_residue (own row) | 0.2 mV | -0.187 mV (slow_cold), -0.145 mV (tt), +0.155 mV (fast_hot) per integration | all three | extracted core | summing |
 | current_code_fast, current_code_slow (own rows, transistor logic) | 136 to 140 | 139, 139 | tt | extracted core, transistor logic | current |
 | overrange_high, overrange_low, overrange_recovery (own rows) | 255, 0, 1 code | 255, 0, 0 codes | fast_hot | extracted core | overrange |
-| halving_in_situ (own row, unmet) | 0.2 LSB | 2.11 LSB (tt), 2.03 LSB (slow_cold), 2.07 LSB (fast_hot), all-code DNL | all three | extracted core, `signoff sim` runs of the steps testbench, not the clean-clone run | steps |
-| halving (dac_core, own row) | 0.2 LSB | 0.178 LSB (worst, 0.124 to 0.178) | all three | extracted core alone | halving |
+| halving_in_situ (own row, unmet) | 0.2 LSB | 2.11 LSB (tt), 2.03 LSB (slow_cold), 2.07 LSB (fast_hot), all-code DNL | all three | extracted core | steps |
+| halving (dac_core, own row, unmet) | 0.2 LSB | 0.26 LSB (tt), 0.14 LSB (slow_cold), 0.42 LSB (fast_hot), with phase_gen's edges from tt | all three | extracted core alone | halving |
 | s_node_spread (dac_core, own row) | 1 % | 0.55 % | one extraction | extracted core | s_nodes |
 
-dac_core is DRC- and LVS-clean in the same run. The four planted faults are caught: the S lanes
-swapped (LVS), the S2 share dummy at full size (halving), the S2 and S4 resets before the U select
-(summing) and a warm-up count one short in sar_ctrl (logic_bench). The datasheet
+dac_core is DRC- and LVS-clean in the same run. Three planted faults are caught: the S lanes
+swapped (LVS), the S2 and S4 resets before the U select (summing) and a warm-up count one short in
+sar_ctrl (logic_bench). The fourth, the S2 share dummy at full size, is aimed at dac_core's
+halving row, which since the halving testbench takes phase_gen's edges fails without it, so it
+stands in signoff/pending. With ideal simultaneous phases that row gave 0.124 to 0.178 LSB. The datasheet
 (doc/datasheet.rst) gives the same rows with the noise budget and the known limits.
 
 Both modes of the current testbench convert the centre of code 138 as 139 with the synthesised
@@ -85,7 +86,8 @@ OTA crossover 61 to 64 MHz in fast mode (stability), input-pair tail at 0.49 V a
 0.218 V (slow_cold, fast mode) or more, so no switch on them conducts through its junction.
 
 At the crossings of the specification's ranges (`make crossings`, doc/crossings.rst) every block
-figure holds, and so do the fast-mode nine levels. The slow-mode nine levels at ff, 1.62 V and
+figure holds, and so do the fast-mode nine levels. At the skewed corner fast_nmos_slow_pmos_hot
+(fs, 1.62 V, 105 C) the summing residue is +0.36 mV against its 0.2 mV. The slow-mode nine levels at ff, 1.62 V and
 105 C give 1.71 LSB against 1.5: the n+ junctions on A take charge from Cint over the 10 us of a
 slow conversion, and once that drift is balanced the step errors of the S4 reset remain
 (doc/notes/slow-mode-a-leakage.rst, doc/notes/s4-reset-residue.rst). That case is listed in
@@ -194,50 +196,42 @@ not drawn.
 
 ## Run time
 
-Measured on a clean clone of main with a copy of shared/ beside it: `git clone`, then
-`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on the 8-core machine, alone on it.
-The run below is of commit 188d6ef. Since then the testbenches have changed in their time
-limits, the model's fitting code and the merge of the model testbench into conversion_fast
-(below). signoff runs eight testbench runs at a time, one ngspice thread each, and the model
-testbench ran two of its own decks at once. Wall and CPU time are /usr/bin/time's elapsed time
-and its user plus system time of all children. The time of a run is from its command file to
-the last write of its log, with eight or more runs sharing the machine.
+Measured on a clean clone of main at commit 7dca462, with a copy of shared/ beside it: `git
+clone`, then `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on the 8-core machine,
+alone on it. `make check` runs signoff with three testbench runs at a time (`signoff run -j 3`,
+fewer on a machine with fewer cores), one ngspice thread a run, and the two command testbenches
+run two decks each beside each other, so at most six ngspice runs share the machine. Wall and
+CPU time are /usr/bin/time's elapsed time and its user plus system time of all children. The
+time of a run is from its command file to the last write of its log.
 
 | Bench | Runs in `signoff run` | Time per run |
 |---|---|---|
-| conversion_fast (then the nine levels alone) | 3 corners | 14.4 min (tt), 13.2 min (slow_cold), 13.1 min (fast_hot) |
-| conversion_slow | 3 corners at 105 C | 14.2 min (tt), 13.8 min (ss), 14.5 min (ff) |
-| model (block runs, transistor nine levels, the model), now part of conversion_fast | 3 corners | 12.7 min (tt), 12.3 min (slow_cold), 12.2 min (fast_hot) |
-| current | 1 (both modes, transistor logic) | 15.4 min |
-| offset | 20 samples at tt | 1.8 to 3.3 min, 45.5 min in all |
-| overrange | 1 (fast_hot) | 5.6 min |
-| settling | 1 (slow_cold) | 8.9 min |
-| summing | 3 corners | 4.7 to 5.3 min |
-| stability | 3 corners | 0.1 min |
-| logic_bench, logic_reset, logic_flow | 1 each | 0.1, 0.0 and 1.4 min |
-| planted faults (summing at 3 corners, logic_bench) | 4 | 2.2 min in all |
-| dac_core: DRC, LVS, extraction, halving at 3 corners, s_nodes, two planted faults | | under 0.3 min in all |
+| conversion_fast (nine levels beside the steps, comparator and OTA decks, then the model) | 3 corners | 15.0 min (tt), 14.0 min (slow_cold), 13.8 min (fast_hot); its nine levels 13.8 to 15.0 min, its steps deck 6.6 to 7.2 min |
+| conversion_slow (first five and last four levels beside each other) | 3 corners at 105 C | 10.7 min (tt), 10.2 min (ss), 10.4 min (ff) |
+| offset | 20 samples at tt | 2.1 to 2.4 min, 45.3 min in all |
+| current | 1 (both modes, transistor logic) | 14.7 min |
+| overrange | 1 (fast_hot) | 5.2 min |
+| settling | 1 (slow_cold) | 7.2 min |
+| steps | 3 corners | 4.0 to 5.6 min |
+| summing | 3 corners | 4.7 to 5.0 min |
+| stability | 3 corners | 0.2 min |
+| logic_bench, logic_reset, logic_flow | 1 each | 0.0, 0.0 and 1.4 min |
+| planted faults (summing at 3 corners, logic_bench) | 4 | 10.5 min in all |
+| dac_core: DRC, LVS, extraction, halving at 3 corners, s_nodes, two planted faults | | under 0.5 min in all |
 
-The whole `.ci/run` took 32.9 minutes of wall time and 205 CPU-minutes (12191 s user and 88 s
-system), against the plan's 30 minutes on 8 cores and 180 CPU-minutes, and the current
-testbench took 15.4 minutes against 15 a run (pending row ci_cpu_budget). In a later run the
-machine ran about a third slower and the current and model testbenches passed their limits, so
-both now have 25 minutes. On a 2-core machine the same CPU time needs at least 103 minutes of wall time if
-its cores match this machine's, inside CI's 120 minutes. A run takes about 1.6 times its CPU time
-alone when eight share the machine, so the CPU time varies from run to run: the run of the
-commit before, with the current testbench stopped at its old 15-minute
-limit, took 207 CPU-minutes and 32.3 minutes, and the run of commit 531a4b3, which differs
-from 188d6ef in documents and plots only, took 204 CPU-minutes and 35.9 minutes with every
-figure the same (doc/notes/whole-circuit-run-time.rst).
+The whole `.ci/run` took 73.7 minutes of wall time and 241 CPU-minutes (14419 s user and 62 s
+system), with dac_core SIGNOFF PASS and sar_adc SIGNOFF OPEN on the rows of signoff/pending
+alone. Every run stayed inside its time limit, but the plan's 30 minutes of wall time on 8 cores
+and 180 CPU-minutes are not met (pending row ci_cpu_budget). On a 2-core machine the same CPU
+time needs about 121 minutes if its cores match this machine's, just over CI's 120.
 
-The nine levels now run once a corner, inside conversion_fast, and the model testbench is gone. Run
-on its own with `signoff sim` at tt, beside other work on the machine, conversion_fast took 20.5
-minutes of wall time and 30.3 CPU-minutes, with the steps, comparator and OTA noise decks one after
-another beside its nine-level run, and gave the tt figures of the Results table. The steps
-testbench, new at every corner, took 7 to 9 minutes a run beside five to eight other runs. The
-clean-clone run of commit 6ea7b52, which carried a phase_gen that has since been taken back
-(doc/notes/phase-order.rst), ran past the time limits of conversion_fast, conversion_slow, offset,
-current and overrange, and took 61 minutes of wall time and 320 CPU-minutes. On this commit `signoff
-sim` of conversion_fast at fast_hot took 15.7 minutes beside three steps runs and gave 1.13 LSB,
-43.13 dB and 1 LSB of agreement, as in the run of 188d6ef. The clean-clone run of 4fdb5a4, with this commit's circuit and testbenches, stopped conversion_fast at its 25-minute limit at every corner, so no clean-clone run of this commit has passed or been timed, and its results above are those of 188d6ef apart from the rows of conversion_fast and
-steps.
+On this machine a run takes 1.4 times its time alone with four runs at once and 1.8 times with
+eight, and a check holds about 190 minutes of runs counted alone, so the machine is full for
+most of a check whatever the number of runs at a time. With eight runs at a time (the clean-clone
+run of 4fdb5a4, with the slow-mode nine levels as one deck) conversion_fast reached its
+25-minute limit at every corner, two slow-mode runs took 14.8 minutes against 15, and CI failed
+after 48.7 minutes. The
+same decks had taken 13 to 14 minutes a run in the clean-clone run of 188d6ef (32.9 minutes and
+205 CPU-minutes in all), when the unchanged offset deck took 1.8 to 3.3 minutes a sample against
+3.3 to 5.0 in the run of 4fdb5a4, so the machine itself ran slower than then
+(doc/notes/whole-circuit-run-time.rst).
