@@ -108,8 +108,8 @@ Both first run `make setup`, which installs the pinned Python packages of requir
 (pytest, gdstk, NumPy) with `$(PYTHON) -m pip`. `make demo` then synthesises sar_ctrl, compiles
 its RTL for Icarus and draws dac_core. signoff extracts the core and runs the nine levels at tt
 as a plain deck (nine_levels_fast in signoff/oneoff/sar_adc_oneoff.toml), without the block runs
-and the model of conversion_fast. In a fresh clone with an empty HOME that took 18 minutes, all
-of it on one core, and left its run folder in build/demo. `make check` is what CI runs, with signoff running three testbench runs at a time (section Run time), and
+and the model of conversion_fast. In a fresh clone of 7dca462 with an empty HOME that took
+10.5 minutes, all of it on one core, and left its run folder in build/demo. `make check` is what CI runs, with signoff running three testbench runs at a time (section Run time), and
 .ci/run prints signoff/pending after it, whatever the verdict. `make layout` writes
 build/gds/dac_core.gds, and `make crossings`, `make mismatch` and `make long_reset` repeat the
 one-off runs recorded in doc/crossings.rst. The logic's own checks also run alone: `python3 benches/logic/run.py bench`
