@@ -203,7 +203,9 @@ Summing testbench (own row summing_residue, 0.2 mV per integration) and halving 
 
 Both hold everywhere. The residue at slow_cold and slow_devices_fast_passives uses 90 % or more
 of its limit, and the S3-S4 halving at fast_hot_low_supply 84 % (0.100 LSB with the 1.0 um
-dummy).
+dummy). These halving figures come from the testbench as it was then, with ideal simultaneous
+phases; driven with phase_gen's edges the row misses at tt and fast_hot, and was not run again at
+the crossings (doc/notes/halving-with-phase-gen-edges.rst).
 
 Summing node and halving in situ, with the skewed corners
 ---------------------------------------------------------
