@@ -86,8 +86,9 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # signoff runs three testbench runs at a time, fewer on a smaller machine. The whole-circuit
 # runs fill the machine for most of a check, and with eight at a time each ran 1.8 times slower
-# than alone, so conversion_fast, conversion_slow and the offset samples passed their time
-# limits; with three the check takes longer but each run stays inside its limit
+# than alone: conversion_fast passed its time limit, and conversion_slow and the offset samples
+# came within seconds of theirs. With three the check takes longer but each run stays inside its
+# limit
 # (doc/notes/whole-circuit-run-time.rst).
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 3 ? n : 3 )))
 
