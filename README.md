@@ -225,7 +225,8 @@ fault aimed at it, both in signoff/pending) and sar_adc SIGNOFF OPEN on the rows
 signoff/pending alone. The run of 7dca462, with the halving testbench still on ideal phases, took
 73.7 minutes and 241 CPU-minutes, with dac_core SIGNOFF PASS and the same sar_adc figures. Every
 run stayed inside its time limit, but the plan's 30 minutes of wall time on 8 cores and 180
-CPU-minutes are not met (pending row ci_cpu_budget). On a 2-core machine the same CPU time needs
+CPU-minutes (its budget for a machine that may have 2 cores, 90 minutes there) are not met
+(pending row ci_cpu_budget). On a 2-core machine the same CPU time needs
 about 118 minutes if its cores match this machine's, just inside CI's 120.
 
 On this machine a run takes 1.4 times its time alone with four runs at once and 1.8 times with
