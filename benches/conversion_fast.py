@@ -25,6 +25,7 @@ DECKS = {
     "steps": BENCHES / "steps.sp",
     "comparator": BENCHES / "model/comparator.sp",
     "ota_noise": BENCHES / "model/ota_noise.sp",
+    "az_noise": BENCHES / "model/az_noise.sp",
 }
 LEVEL_RUNS = ("nine_levels",)
 PARALLEL = 2
@@ -33,7 +34,6 @@ MODEL = ROOT / "model"
 UNIT_F = 100e-15
 # Cint is two units
 UNIT_PER_CINT = 0.5
-CAZ_F = 400e-15
 # Feedback factor of the integrate configuration. Against the follower, the loop's bandwidth
 # falls by it and its noise gain rises by its inverse, so the output noise grows by 1/sqrt(FEEDBACK)
 # and the noise on the input node A shrinks by sqrt(FEEDBACK).
@@ -87,7 +87,7 @@ def fit_chain(charges, selected):
     return ratio, offset_selected / (1 - ratio), offset_idle / (1 - ratio)
 
 
-def parameters(steps, comparator, ota, temperature_c):
+def parameters(steps, comparator, ota, frozen, temperature_c):
     """Model plusargs from the block runs, in volts, and the figures behind them."""
     charges_p = [steps[f"charge_p_mv_{j}"] for j in range(1, 8)]
     charges_n = [steps[f"charge_n_mv_{j}"] for j in range(1, 8)]
@@ -101,7 +101,6 @@ def parameters(steps, comparator, ota, temperature_c):
     p_chain = fit_chain(charges_p, [j % 2 == 0 for j in range(1, 7)])
     n_chain = fit_chain(charges_n, [j % 2 == 1 for j in range(1, 7)])
 
-    kt = noise.kt_over_c(CAZ_F, temperature_c)
     follower = ota["ota_follower_noise_uv"] * 1e-6
     boltzmann_t = 1.380649e-23 * (temperature_c + 273.15)
     gain = comparator["preamp_gain"]
@@ -128,7 +127,8 @@ def parameters(steps, comparator, ota, temperature_c):
         "comp_offset_v": comparator["comp_offset_mv"] * 1e-3,
     }
     noise_terms = {
-        "az_noise_v": math.sqrt(kt),
+        # .noise across Caz in sampling: the OTA, the INP filter and the A and X switches
+        "az_noise_v": frozen["az_noise_fast_uv"] * 1e-6,
         "ota_noise_v": UNIT_PER_CINT * follower * math.sqrt(FEEDBACK),
         "ota_output_noise_v": follower / math.sqrt(FEEDBACK),
         "comp_noise_v": comp_noise,
@@ -174,9 +174,10 @@ def main():
     comparator = read_figures(folders["comparator"], ["comp_offset_mv", "comp_hysteresis_mv",
                                                       "preamp_gain", "preamp_ns"])
     ota = read_figures(folders["ota_noise"], ["ota_follower_noise_uv"])
+    frozen = read_figures(folders["az_noise"], ["az_noise_fast_uv", "az_noise_slow_uv"])
 
     # model parameters
-    plusargs, noise_terms = parameters(steps, comparator, ota, temperature_c)
+    plusargs, noise_terms = parameters(steps, comparator, ota, frozen, temperature_c)
     for name, value in plusargs.items():
         print(f"model_{name} = {value:.6g}")
     for name, value in noise_terms.items():
@@ -205,6 +206,7 @@ def main():
 
     print(f"comp_hysteresis_mv = {comparator['comp_hysteresis_mv']:.4g}")
     print(f"preamp_ns = {comparator['preamp_ns']:.4g}")
+    print(f"az_noise_slow_uv_estimate = {frozen['az_noise_slow_uv']:.4g}")
     print(f"sine_samples = {len(sine_codes)}")
     print(f"enob = {result['enob']:.3f}")
     print(f"spur_dbc = {result['spur_dbc']:.2f}")

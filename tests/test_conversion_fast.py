@@ -17,7 +17,7 @@ CASES = Path("tests/cases")
 
 
 def test_nine_levels_start_first_beside_the_block_decks():
-    assert list(run.DECKS) == ["nine_levels", "steps", "comparator", "ota_noise"]
+    assert list(run.DECKS) == ["nine_levels", "steps", "comparator", "ota_noise", "az_noise"]
     assert run.PARALLEL == 2
     assert run.LEVEL_RUNS == ("nine_levels",)
 
@@ -71,6 +71,33 @@ def test_step_fit_recovers_gain_sign_and_constant():
     assert gain == pytest.approx(-0.006, abs=1e-9)
     assert sign == pytest.approx(0.01, abs=1e-9)
     assert constant == pytest.approx(-0.14, abs=1e-9)
+
+
+def block_figures():
+    charges_p = chain(0.5, 1.0, 2.0, 500.0, [j % 2 == 0 for j in range(1, 7)])
+    charges_n = chain(0.5, 3.0, 4.0, -500.0, [j % 2 == 1 for j in range(1, 7)])
+    steps = {"sample_offset_mv": 5.0}
+    for j in range(1, 8):
+        carried = charges_n[j - 1] if j % 2 else charges_p[j - 1]
+        steps.update({f"charge_p_mv_{j}": charges_p[j - 1], f"charge_n_mv_{j}": charges_n[j - 1],
+                      f"step_mv_{j}": carried / 2 + 0.1, f"unsettled_mv_{j}": 0.001 * carried / 2})
+    comparator = {"comp_offset_mv": 0.5, "preamp_gain": 10.0}
+    ota = {"ota_follower_noise_uv": 300.0}
+    return steps, comparator, ota
+
+
+def test_frozen_noise_is_the_sampling_decks_figure_alone(monkeypatch):
+    # 279.6 uV from the deck, with kT/Caz (0.11 mV at 105 C) inside it and not added again
+    for name, value in (("VREFP", "1.4"), ("VREFN", "0.4"), ("VCM", "0.9")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    steps, comparator, ota = block_figures()
+    frozen = {"az_noise_fast_uv": 279.6, "az_noise_slow_uv": 259.4}
+    _, noise_terms = run.parameters(steps, comparator, ota, frozen, 105.0)
+    assert noise_terms["az_noise_v"] == pytest.approx(279.6e-6, rel=1e-9)
+    _, noise_terms = run.parameters(steps, comparator, ota, dict(frozen, az_noise_fast_uv=100.0), 105.0)
+    assert noise_terms["az_noise_v"] == pytest.approx(100e-6, rel=1e-9)
+    with pytest.raises(KeyError):
+        run.parameters(steps, comparator, ota, {"az_noise_slow_uv": 259.4}, 105.0)
 
 
 def test_line_fit():
