@@ -218,7 +218,7 @@ OpenROAD flow.
      - stability
    * - sndr_model at -0.5 dBFS (stretch 46 dB)
      - 43 dB
-     - 44.4 (tt), 45.3 (slow_cold), 43.1 dB (fast_hot)
+     - 43.6 (tt), 45.1 (slow_cold), 42.2 dB (fast_hot, unmet)
      - all three
      - model, parameters from the extracted core
      - conversion_fast
@@ -295,8 +295,9 @@ OpenROAD flow.
      - extracted core
      - s_nodes
 
-The stretch rows: sndr_model_stretch (46 dB) is missed at every corner, by 0.7 dB at
-slow_cold and 2.9 dB at fast_hot, and current_slow_stretch (25 uA) is met. dac_core is DRC- and
+sndr_model misses 43 dB at fast_hot by 0.8 dB and stands in signoff/pending (Known limits).
+The stretch rows: sndr_model_stretch (46 dB) is missed at every corner, by 0.9 dB at
+slow_cold and 3.8 dB at fast_hot, and current_slow_stretch (25 uA) is met. dac_core is DRC- and
 LVS-clean in the same run. Three planted faults are caught: the S1 and S2 lanes swapped in the
 layout (LVS), the S2 and S4 resets closing before the U select (summing row), and a warm-up count
 one short in sar_ctrl (logic_bench). The fourth, the S2 share dummy at full size, is aimed at the
@@ -375,10 +376,12 @@ draws it from fixed seeds in the model.
      - 0.50 mV
      - 0.56 mV
    * - noise frozen on Caz and A
-     - kT/Caz with Caz = 400 fF, on Vo at sampling and half of it at each of 7 integrations
-       (gain 4.5)
-     - 0.46 mV
-     - 0.51 mV
+     - .noise of the converter in sampling across Caz, from 318 kHz (1/(pi x 1 us)) to 10 GHz:
+       the OTA within the auto-zero loop's bandwidth, the INP filter and the A and X switches
+       (0.222 mV at tt, 0.280 mV at fast_hot), on Vo at sampling and half of it at each of 7
+       integrations (gain 4.5)
+     - 1.00 mV
+     - 1.26 mV
    * - OTA noise frozen as each U plate leaves A
      - follower's .noise, scaled to the integrate configuration's feedback factor 0.55 and by
        Cu/Cint, over 7 integrations
@@ -391,8 +394,8 @@ draws it from fixed seeds in the model.
      - 0.80 mV
    * - total
      -
-     - 1.54 mV (SNR 46.7 dB at -0.5 dBFS)
-     - 1.67 mV (SNR 46.0 dB)
+     - 1.78 mV (SNR 45.5 dB at -0.5 dBFS)
+     - 2.03 mV (SNR 44.3 dB)
 
 The rest of the gap to the model's SNDR is static: the step gain error, the reset levels of the two
 pairs (doc/notes/s4-reset-residue.rst) and the halving errors, each taken from the steps deck that
@@ -410,10 +413,15 @@ Known limits
   that drift is balanced (doc/notes/slow-mode-a-leakage.rst).
 - The S1-S2 share gate and the S2 reset leak 45.7 and 36.5 pA at ff, 105 C and 1.62 V, above the
   plan's 10 pA for an S node (doc/switches.rst).
-- S4 keeps more charge from its reset than S2, because RS falls before RS_B rises. The model's
-  SNDR at fast_hot meets 43 dB by 0.1 dB. Turned into the converter's linearity by the steps
-  testbench, the levels that both pairs keep give 2.0 to 2.1 LSB of all-code DNL against the
-  0.2 LSB of the halving budget line (row halving_in_situ, unmet).
+- The model's SNDR at fast_hot is 42.2 dB against 43 dB. Caz freezes 0.28 mV rms of the OTA's
+  noise there (.noise estimate), with a gain of 4.5 to the last decision. A smaller Cls
+  narrows the auto-zero loop's band and took the term to 0.13 mV, but then one auto-zero
+  could no longer bring X back to its level from near 0 V, so Cls stays at 400 fF
+  (doc/notes/auto-zero-frozen-noise.rst).
+- S4 keeps more charge from its reset than S2, because RS falls before RS_B rises. Turned into
+  the converter's linearity by the steps testbench, the levels that both pairs keep give 2.0 to
+  2.1 LSB of all-code DNL against the 0.2 LSB of the halving budget line (row halving_in_situ,
+  unmet).
 - The model's block runs in conversion_fast use the fast bias only. The model carries a leakage
   drift of Vo, but the testbench gives it none, so the model says nothing of the slow mode.
 - The model agrees with the transistors within 1 LSB on the nine levels, which is the limit of

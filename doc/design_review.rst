@@ -279,6 +279,12 @@ logic and the layout script) are taken up with the noise model and the logic and
      - Severity
      - Fix
      - Test or run
+   * - H
+     - Caz froze 0.28 mV rms of OTA noise at fast_hot, not the 0.11 mV of kT/Caz.
+     - high
+     - The model takes the .noise figure. A smaller Cls broke auto-zero recovery, so sndr_model
+       stays unmet.
+     - conversion_fast's az_noise deck and sndr_model.
    * - J
      - Every complement in phase_gen was an inverter after its phase's buffer, so it lagged by
        0.1 to 0.5 ns. At the S4 reset the NMOS opened while the PMOS still conducted, and S4

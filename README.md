@@ -55,7 +55,7 @@ and the model after them, so the model's codes and the transistors' come from th
 | settling: 40 ns after a Vref/4 step | 1 mV | 0.42 mV | slow_cold | extracted core | settling |
 | phase_margin_fast, integrate | 55 deg | 75.1 deg (worst) | all three | OTA schematic | stability |
 | phase_margin_slow, integrate | 55 deg | 73.7 deg (worst) | all three | OTA schematic | stability |
-| sndr_model, -0.5 dBFS (stretch 46 dB) | 43 dB | 44.4 dB (tt), 45.3 dB (slow_cold), 43.1 dB (fast_hot) | all three | model, parameters from the extracted core | conversion_fast |
+| sndr_model, -0.5 dBFS (stretch 46 dB), unmet at fast_hot | 43 dB | 43.6 dB (tt), 45.1 dB (slow_cold), 42.2 dB (fast_hot) | all three | model, parameters from the extracted core | conversion_fast |
 | model_agreement | 1 LSB | 1 LSB at every corner | all three | model against extracted core | conversion_fast |
 | logic_bench | 0 failures | 0 | none | RTL in Icarus | logic_bench |
 | logic_reset | 0 unknown outputs | 0 | none | RTL and synthesised gates in Icarus | logic_reset |
@@ -82,7 +82,10 @@ offset and gain are removed.
 
 Block figures that no row holds, from the same runs: auto-zero phase margin 58.3 deg or more and
 OTA crossover 61 to 64 MHz in fast mode (stability), input-pair tail at 0.49 V at slow_cold
-(settling). The lowest voltages of A and X during the nine-level conversions were 0.196 V and
+(settling), and 0.17 to 0.28 mV rms of noise frozen on Caz when auto-zero opens, a .noise
+estimate that the model takes (conversion_fast). That noise takes sndr_model below 43 dB at
+fast_hot, which stands in signoff/pending with its three attempts
+(doc/notes/auto-zero-frozen-noise.rst). The lowest voltages of A and X during the nine-level conversions were 0.196 V and
 0.218 V (slow_cold, fast mode) or more, so no switch on them conducts through its junction.
 
 At the crossings of the specification's ranges (`make crossings`, doc/crossings.rst) every block
