@@ -206,6 +206,7 @@ def main():
 
     print(f"comp_hysteresis_mv = {comparator['comp_hysteresis_mv']:.4g}")
     print(f"preamp_ns = {comparator['preamp_ns']:.4g}")
+    print(f"az_noise_mv = {frozen['az_noise_fast_uv'] / 1000:.4g}")
     print(f"az_noise_slow_uv_estimate = {frozen['az_noise_slow_uv']:.4g}")
     print(f"sine_samples = {len(sine_codes)}")
     print(f"enob = {result['enob']:.3f}")

@@ -270,6 +270,12 @@ OpenROAD flow.
      - all three
      - extracted core
      - summing
+   * - az_noise: noise frozen on Caz, .noise estimate (own row, unmet)
+     - 0.13 mV
+     - 0.222 (tt), 0.169 (slow_cold), 0.280 mV (fast_hot)
+     - all three
+     - extracted core
+     - conversion_fast
    * - current_code_fast, current_code_slow (own rows)
      - 136 to 140
      - 139, 139
@@ -295,7 +301,8 @@ OpenROAD flow.
      - extracted core
      - s_nodes
 
-sndr_model misses 43 dB at fast_hot by 0.8 dB and stands in signoff/pending (Known limits).
+sndr_model misses 43 dB at fast_hot by 0.8 dB, and az_noise misses its 0.13 mV at every
+corner. Both stand in signoff/pending (Known limits).
 The stretch rows: sndr_model_stretch (46 dB) is missed at every corner, by 0.9 dB at
 slow_cold and 3.8 dB at fast_hot, and current_slow_stretch (25 uA) is met. dac_core is DRC- and
 LVS-clean in the same run. Three planted faults are caught: the S1 and S2 lanes swapped in the

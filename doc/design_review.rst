@@ -284,7 +284,7 @@ logic and the layout script) are taken up with the noise model and the logic and
      - high
      - The model takes the .noise figure. A smaller Cls broke auto-zero recovery, so sndr_model
        stays unmet.
-     - conversion_fast's az_noise deck and sndr_model.
+     - Own row az_noise and sndr_model, both from conversion_fast.
    * - J
      - Every complement in phase_gen was an inverter after its phase's buffer, so it lagged by
        0.1 to 0.5 ns. At the S4 reset the NMOS opened while the PMOS still conducted, and S4

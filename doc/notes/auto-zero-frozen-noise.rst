@@ -63,5 +63,6 @@ On the schematic core at slow_cold, Cls of 300 fF still recovered in the summing
 (-0.23 mV) and 200 fF did not (+28 mV), and 300 fF lowers the term by only 7 %. The feedback
 factor is bounded by the auto-zero's range and the OTA's crossover by the settling row, so
 the term can only fall much further with an OTA whose white noise is lower at the same
-crossover, which means a new first stage. sndr_model stays in signoff/pending with 42.23 dB
-at fast_hot, and the circuit is unchanged.
+crossover, which means a new first stage. The circuit is unchanged. sndr_model stays in
+signoff/pending with 42.23 dB at fast_hot, and so does the own row az_noise, which holds the
+figure to 0.13 mV, the level that leaves the model about 0.1 dB over 43 dB at fast_hot.

@@ -63,6 +63,7 @@ and the model after them, so the model's codes and the transistors' come from th
 | logic_setup_slack, logic_hold_slack (5 % derate) | 0 ns | 0.47 ns, 0.149 ns | ss_n40C_1v60 and ff_n40C_1v95 | routed sar_ctrl | logic_flow |
 | first_step_down, first_step_up (own rows) | 250 mV +/- 10 mV | -248.4 mV, +248.9 mV | slow_cold | extracted core | settling |
 | summing_residue (own row) | 0.2 mV | -0.187 mV (slow_cold), -0.145 mV (tt), +0.155 mV (fast_hot) per integration | all three | extracted core | summing |
+| az_noise (own row, unmet): noise frozen on Caz as auto-zero opens, .noise estimate | 0.13 mV | 0.222 mV (tt), 0.169 mV (slow_cold), 0.280 mV (fast_hot) | all three | extracted core | conversion_fast |
 | current_code_fast, current_code_slow (own rows, transistor logic) | 136 to 140 | 139, 139 | tt | extracted core, transistor logic | current |
 | overrange_high, overrange_low, overrange_recovery (own rows) | 255, 0, 1 code | 255, 0, 0 codes | fast_hot | extracted core | overrange |
 | halving_in_situ (own row, unmet) | 0.2 LSB | 2.11 LSB (tt), 2.03 LSB (slow_cold), 2.07 LSB (fast_hot), all-code DNL | all three | extracted core | steps |
@@ -82,11 +83,12 @@ offset and gain are removed.
 
 Block figures that no row holds, from the same runs: auto-zero phase margin 58.3 deg or more and
 OTA crossover 61 to 64 MHz in fast mode (stability), input-pair tail at 0.49 V at slow_cold
-(settling), and 0.17 to 0.28 mV rms of noise frozen on Caz when auto-zero opens, a .noise
-estimate that the model takes (conversion_fast). That noise takes sndr_model below 43 dB at
-fast_hot, which stands in signoff/pending with its three attempts
-(doc/notes/auto-zero-frozen-noise.rst). The lowest voltages of A and X during the nine-level conversions were 0.196 V and
+(settling). The lowest voltages of A and X during the nine-level conversions were 0.196 V and
 0.218 V (slow_cold, fast mode) or more, so no switch on them conducts through its junction.
+
+The noise that Caz freezes when auto-zero opens (az_noise) is a .noise estimate of the converter
+in sampling, which the model takes. It takes sndr_model below 43 dB at fast_hot. Both rows
+stand in signoff/pending with three recorded attempts (doc/notes/auto-zero-frozen-noise.rst).
 
 At the crossings of the specification's ranges (`make crossings`, doc/crossings.rst) every block
 figure holds, and so do the fast-mode nine levels. At the skewed corner fast_nmos_slow_pmos_hot
