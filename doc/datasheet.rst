@@ -139,7 +139,7 @@ of FAST gives no EOC, because it still ran on the old bias.
 Results
 -------
 
-Every figure comes from the clean-clone run of `.ci/run` recorded in the README (commit 7bf0301),
+Every figure comes from the clean-clone run of `.ci/run` recorded in the README (commit d9c2a9b),
 that is `signoff run` on signoff/sar_adc.toml and signoff/dac_core.toml. Source says which view of
 the circuit made it. In every testbench that holds dac_core the drawn layout is simulated,
 extracted with its wiring capacitance, and the OTA, the comparator, phase_gen and the kit cells are

@@ -201,7 +201,7 @@ not drawn.
 
 ## Run time
 
-Measured on a clean clone of main at commit 7bf0301, with a copy of shared/ beside it: `git
+Measured on a clean clone of main at commit d9c2a9b, with a copy of shared/ beside it: `git
 clone`, then `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on the 8-core machine,
 alone on it. `make check` runs signoff with three testbench runs at a time (`signoff run -j 3`,
 fewer on a machine with fewer cores), one ngspice thread a run, and the two command testbenches
@@ -211,28 +211,26 @@ time of a run is from its command file to the last write of its log.
 
 | Bench | Runs in `signoff run` | Time per run |
 |---|---|---|
-| conversion_fast (nine levels beside the steps, comparator and OTA decks, then the model) | 3 corners | 14.2 min (tt), 13.6 min (slow_cold), 13.8 min (fast_hot) |
-| conversion_slow (first five and last four levels beside each other) | 3 corners at 105 C | 10.5 min (tt), 9.9 min (ss), 10.3 min (ff) |
-| offset | 20 samples at tt | 2.0 to 2.4 min, 44.0 min in all |
-| current | 1 (both modes, transistor logic) | 14.9 min |
-| overrange | 1 (fast_hot) | 5.4 min |
-| settling | 1 (slow_cold) | 7.4 min |
-| steps | 3 corners | 4.5 to 5.0 min |
-| summing | 3 corners | 3.7 to 5.1 min |
-| stability | 3 corners | 0.2 min |
-| logic_bench, logic_reset, logic_flow | 1 each | 0.0, 0.0 and 1.3 min |
-| planted faults of sar_adc | summing at 3 corners, logic_bench | 10.4 min in all |
+| conversion_fast (nine levels beside the steps, comparator, OTA and sampling noise decks, then the model) | 3 corners | 12.1 min (tt), 12.3 min (slow_cold), 11.5 min (fast_hot) |
+| conversion_slow (first five and last four levels beside each other) | 3 corners at 105 C | 7.7 min (tt), 7.8 min (ss), 7.8 min (ff) |
+| offset | 20 samples at tt | 1.8 to 2.8 min, 47.7 min in all |
+| current | 1 (both modes, transistor logic) | 16.5 min |
+| overrange | 1 (fast_hot) | 8.1 min |
+| settling | 1 (slow_cold) | 7.2 min |
+| steps | 3 corners | 4.3 to 5.5 min |
+| summing | 3 corners | 3.3 to 3.9 min |
+| stability | 3 corners | 0.1 to 0.2 min |
+| logic_bench, logic_reset, logic_flow | 1 each | 0.0, 0.0 and 1.2 min |
+| planted faults of sar_adc | summing at 3 corners, logic_bench | 13.5 min in all |
 | dac_core: DRC, LVS, extraction, halving at 3 corners, s_nodes, two planted faults | | under 0.5 min in all |
 
-The whole `.ci/run` took 71.4 minutes of wall time and 236 CPU-minutes (14066 s user and 61 s
+The whole `.ci/run` took 73.1 minutes of wall time and 216 CPU-minutes (12901 s user and 81 s
 system) and ended with exit status 0: dac_core SIGNOFF OPEN (its halving row and the share-dummy
 fault aimed at it, both in signoff/pending) and sar_adc SIGNOFF OPEN on the rows of
-signoff/pending alone. The run of 7dca462, with the halving testbench still on ideal phases, took
-73.7 minutes and 241 CPU-minutes, with dac_core SIGNOFF PASS and the same sar_adc figures. Every
-run stayed inside its time limit, but the plan's 30 minutes of wall time on 8 cores and 180
-CPU-minutes (its budget for a machine that may have 2 cores, 90 minutes there) are not met
-(pending row ci_cpu_budget). On a 2-core machine the same CPU time needs
-about 118 minutes if its cores match this machine's, just inside CI's 120.
+signoff/pending alone. Every run stayed inside its time limit, but the plan's 30 minutes of wall
+time on 8 cores and 180 CPU-minutes (its budget for a machine that may have 2 cores, 90 minutes
+there) are not met (pending row ci_cpu_budget). On a 2-core machine the same CPU time needs
+about 108 minutes if its cores match this machine's, inside CI's 120.
 
 On this machine a run takes 1.4 times its time alone with four runs at once and 1.8 times with
 eight, and a check holds about 190 minutes of runs counted alone, so the machine is full for
