@@ -68,9 +68,9 @@ situ misses at every corner, as at the sign-off corners; both are listed in sign
 Stability
 ---------
 
-OTA loop in the integrate, flip and auto-zero configurations (stability testbench). The
-integrate margins are the rows phase_margin_fast and phase_margin_slow (55 degrees), and the
-plan asks 45 degrees of the other two.
+Loop of the OTA schematic with estimated loads in the integrate, flip and auto-zero
+configurations (stability testbench). The integrate margins are the rows phase_margin_fast and
+phase_margin_slow (55 degrees), and the plan asks 45 degrees of the other two.
 
 .. list-table::
    :header-rows: 1

@@ -152,6 +152,10 @@ core at one corner, then takes the model's parameters from those block runs and 
 model's codes with the transistors'. The logic rows come from RTL simulation in Icarus and the
 OpenROAD flow.
 
+Every conversion testbench, and the model beside conversion_fast, converts nine levels at the
+centres of codes 12, 41, 70, 99, 128, 157, 186, 215 and 244. A conversion row gives the largest
+distance of a code from the least-squares line through the nine, which removes offset and gain.
+
 .. list-table::
    :header-rows: 1
    :widths: 24 12 24 14 16 10

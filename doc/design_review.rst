@@ -48,7 +48,8 @@ First review
      - A line through the end codes carries their rounding into the middle, so an ideal
        converter with 1 % gain error already showed 0.75 LSB.
      - high
-     - Least-squares line through the nine points, and 1.0 LSB of analog error in each mode.
+     - Least-squares line through nine levels at the centres of codes 12, 41, 70, 99, 128, 157,
+       186, 215 and 244, clear of both ends, and 1.0 LSB of analog error in each mode.
      - tests/test_linearity.py: gain and offset alone give 0 LSB, a bow of 1.2 LSB gives
        0.7 LSB, either order of levels gives the same figure, a missing or garbled level fails.
    * - 5

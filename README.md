@@ -43,6 +43,9 @@ listed in signoff/pending.
 
 conversion_fast runs the transistor nine levels once a corner, with the block runs beside them
 and the model after them, so the model's codes and the transistors' come from the same command.
+The nine levels are the centres of codes 12, 41, 70, 99, 128, 157, 186, 215 and 244. A conversion
+row gives the largest distance of a code from the least-squares line through the nine, which
+removes offset and gain.
 
 | Row | Limit | Result | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -81,9 +84,10 @@ Both modes of the current testbench convert the centre of code 138 as 139 with t
 logic, one code above, as the nine-level runs at tt sit 1 to 2 codes above their levels before
 offset and gain are removed.
 
-Block figures that no row holds, from the same runs: auto-zero phase margin 58.3 deg or more and
-OTA crossover 61 to 64 MHz in fast mode (stability), input-pair tail at 0.49 V at slow_cold
-(settling). The lowest voltages of A and X during the nine-level conversions were 0.196 V and
+Block figures that no row holds, from the same runs: in the stability testbench, which holds
+the OTA schematic with estimated loads, the auto-zero phase margin is 58.3 deg or more and the
+crossover 61 to 64 MHz in fast mode. The input-pair tail sits at 0.49 V at slow_cold (settling).
+The lowest voltages of A and X during the nine-level conversions were 0.196 V and
 0.218 V (slow_cold, fast mode) or more, so no switch on them conducts through its junction.
 
 The noise that Caz freezes when auto-zero opens (az_noise) is a .noise estimate of the converter
