@@ -234,10 +234,12 @@ fault aimed at it, both in signoff/pending) and sar_adc SIGNOFF OPEN on the rows
 signoff/pending alone. Every run stayed inside its time limit, but the plan's 30 minutes of wall
 time on 8 cores and 180 CPU-minutes (its budget for a machine that may have 2 cores, 90 minutes
 there) are not met (pending row ci_cpu_budget). On a 2-core machine the same CPU time needs
-about 108 minutes if its cores match this machine's, inside CI's 120. A second clean-clone run on
-the same machine, of 58225ac (which differs from d9c2a9b only in documents and the text of
-pending rows), took 84.9 minutes and 257 CPU-minutes (15352 s user and 93 s system) with the
-same verdicts, which would be about 128 minutes on 2 cores, over CI's 120.
+about 108 minutes if its cores match this machine's, inside CI's 120. Two more clean-clone runs on
+the same machine, of 58225ac and 726a6ce (which differ from d9c2a9b only in documents and the
+text of pending rows), gave the same verdicts and figures. They took 84.9 and 93.5 minutes, and
+257 and 274 CPU-minutes (15352 and 16352 s user, 93 and 92 s system), which would be about 128
+and 137 minutes on 2 cores, over CI's 120. The decks are the same, so the CPU time of one check
+varies by more than a quarter on this machine.
 
 On this machine a run takes 1.4 times its time alone with four runs at once and 1.8 times with
 eight, and a check holds about 190 minutes of runs counted alone, so the machine is full for
