@@ -87,8 +87,8 @@ offset and gain are removed.
 Block figures that no row holds, from the same runs: in the stability testbench, which holds
 the OTA schematic with estimated loads, the auto-zero phase margin is 58.3 deg or more and the
 crossover 61 to 64 MHz in fast mode. The input-pair tail sits at 0.49 V at slow_cold (settling).
-The lowest voltages of A and X during the nine-level conversions were 0.196 V and
-0.218 V (slow_cold, fast mode) or more, so no switch on them conducts through its junction.
+The lowest voltages of A and X during the nine-level conversions were 0.196 V and 0.218 V
+(slow_cold, fast mode) or more, so no switch on them conducts through its junction.
 
 The noise that Caz freezes when auto-zero opens (az_noise) is a .noise estimate of the converter
 in sampling, which the model takes. It takes sndr_model below 43 dB at fast_hot. Both rows
@@ -234,12 +234,14 @@ fault aimed at it, both in signoff/pending) and sar_adc SIGNOFF OPEN on the rows
 signoff/pending alone. Every run stayed inside its time limit, but the plan's 30 minutes of wall
 time on 8 cores and 180 CPU-minutes (its budget for a machine that may have 2 cores, 90 minutes
 there) are not met (pending row ci_cpu_budget). On a 2-core machine the same CPU time needs
-about 108 minutes if its cores match this machine's, inside CI's 120. Two more clean-clone runs on
-the same machine, of 58225ac and 726a6ce (which differ from d9c2a9b only in documents and the
-text of pending rows), gave the same verdicts and figures. They took 84.9 and 93.5 minutes, and
-257 and 274 CPU-minutes (15352 and 16352 s user, 93 and 92 s system), which would be about 128
-and 137 minutes on 2 cores, over CI's 120. The decks are the same, so the CPU time of one check
-varies by more than a quarter on this machine.
+about 108 minutes if its cores match this machine's, inside CI's 120. Three more clean-clone runs
+on the same machine, of 58225ac, 726a6ce and d96a1f3 (which differ from d9c2a9b only in documents
+and the text of pending rows), gave the same verdicts and figures. They took 84.9, 93.5 and 104.4
+minutes, and 257, 274 and 319 CPU-minutes (15352, 16352 and 19061 s user, 93, 92 and 103 s
+system), which would be about 128, 137 and 160 minutes on 2 cores, over CI's 120. In the run of
+d96a1f3 conversion_fast took 18 to 20 minutes a corner against its 25 and conversion_slow 11 to
+12 against its 15. The decks are the same, so the CPU time of one check varies by half on this
+machine.
 
 On this machine a run takes 1.4 times its time alone with four runs at once and 1.8 times with
 eight, and a check holds about 190 minutes of runs counted alone, so the machine is full for
